@@ -94,23 +94,29 @@ proc spice::parse {deck output expected} {
             return -code error "$deck: ngspice reported: [string trim $line]"
         }
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                return -code error "$deck: '$name' is not a number: $value"
+            if {![wanted $name $expected]} {
+                continue
+            }
+            if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                return -code error "$deck: '$name' is not a finite number: $value"
             }
             dict set figures $name $value
         }
     }
     foreach pattern $expected {
-        set found 0
-        foreach name [dict keys $figures] {
-            if {[string match $pattern $name]} {
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
+        if {![llength [dict keys $figures $pattern]]} {
             return -code error "$deck: ngspice printed no value for '$pattern'"
         }
     }
     return $figures
+}
+
+# Whether a name matches one of the expected patterns
+proc spice::wanted {name expected} {
+    foreach pattern $expected {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
 }

@@ -1,0 +1,67 @@
+# jester-trip build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
+TCLSH ?= tclsh
+
+TARGET := targets/brownout.tcl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+TOOL := $(wildcard tool/*.tcl tool/lib/*.tcl tool/views/*.tcl tool/check/*.tcl)
+
+SIZES := build/brownout/sizes.tcl
+NETLIST := build/netlist/brownout_divider.spice
+GDS := build/gds/brownout_divider.gds
+EXTRACTED := build/extracted/brownout_divider.spice
+
+.PHONY: all size generated views netlist layout extract check test clean
+
+all: views netlist layout extract check
+
+# Sizes, sizing note and views from the target file
+$(SIZES): $(TARGET) $(TOOL)
+	$(TCLSH) tool/sizer.tcl size $(TARGET) --out build/generated
+
+size: $(SIZES)
+
+generated: $(SIZES)
+	$(TCLSH) tool/sizer.tcl views $(TARGET) --out build/generated
+
+# Copy the generated views over the committed ones
+views: generated
+	mkdir -p xschem doc/brownout
+	cp build/generated/xschem/*.sch build/generated/xschem/*.sym xschem/
+	cp build/generated/doc/brownout/divider.md doc/brownout/
+
+# LVS netlist from the committed schematic
+$(NETLIST): xschem/brownout_divider.sch xschem/brownout_divider.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout_divider.spice xschem/brownout_divider.sch
+	grep -q '^.subckt brownout_divider ' $@
+
+netlist: $(NETLIST)
+
+# Layout, rhigh layers and LEF
+$(GDS): $(SIZES) tool/layout/brownout_divider.tcl tool/layout/rhigh_layers.py
+	mkdir -p build/gds build/mag build/lef
+	$(MAGIC) tool/layout/brownout_divider.tcl
+	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(GDS)
+
+layout: $(GDS)
+
+# Extracted netlist and the agreement check
+$(EXTRACTED): $(GDS) $(NETLIST)
+	signoff extract signoff/brownout.toml brownout_divider
+
+extract: $(EXTRACTED)
+
+check: $(EXTRACTED) $(SIZES)
+	$(TCLSH) tool/sizer.tcl check $(TARGET)
+
+test:
+	bash tests/run.sh
+
+clean:
+	rm -rf build

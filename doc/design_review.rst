@@ -1,0 +1,75 @@
+Design review findings
+======================
+
+The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Serious
+     - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
+     - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
+     - CI's stage times (``tests/run.sh``). The timing of one monitor run on the extracted netlist waits for the monitor bench (``unbuilt:brownout:top``).
+   * - R2
+     - Serious
+     - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
+     - The offset bench adds the sampled kT/C as a fixed-seed ``trrandom`` source of sigma ``sqrt(2kT/C) / k`` at the ``vtap`` input, with C and k from the sizes file. Every offset term is referred to ``vtap`` through ``k = C / (C + Cin)``.
+     - Fault ``flying_cap_10f`` against ``spec:offset_mc``, and the sizing note's hand figure against the bench at one sample. Not built yet (``unbuilt:brownout:comparator``).
+   * - R3
+     - Serious
+     - A gm check over every transistor fails on a clean copy, because on switches are out of saturation, off switches carry almost no current and logic carries none. The tables held no gm column that a fault could swap.
+     - gm and gm/ID are checked on DC-biased devices at an operating point with the clock held in phase 1, switches by on-resistance at their real drain-source voltage, and logic is listed as left out. gm is formed from gm/ID and ID at one line.
+     - ``make check-gm`` on a clean copy and under ``swap_gm_gmid``. Not built yet (``unbuilt:tool:gm_agreement``). The divider's switches already carry their on-resistance from an ngspice operating point at their real bias.
+   * - R4
+     - Serious
+     - Equation (9) of the power cloud system paper uses the load resistance. With current-sink loads the bench sees an infinite RL, 4.7 dB to 6 dB away from the equation, and a PMOS follower with its well on ``vin`` loses another 1.2 dB.
+     - The loop-gain bench loads the output with resistors of 1.2 V over the load current. The tool carries the buffer's DC gain as a factor, and the follower's body is tied to its source.
+     - The ``loopgain`` bench at three loads and ``loop_gain_agreement/schematic`` at every corner. Not built yet (``unbuilt:ldo:loop_gain_bench``).
+   * - R5
+     - Serious
+     - With no LDO layout, ``loop_gain_agreement`` fails as having no layout and no release can be cut, and the LDO's drc, lvs, pex and lef rows cover nothing.
+     - The item ``loop_gain_agreement/schematic`` judges the schematic until the layout exists. The pending list holds only rows that fail now, so the LDO's drc, lvs, pex and lef rows are dropped until there is an LDO layout.
+     - ``signoff run signoff/ldo.toml`` in CI, which ends in SIGNOFF OPEN with the spec row open. The LDO layout is ``unbuilt:ldo:layout``.
+   * - R6
+     - Minor
+     - The trim step is 3.1 mV at code 0 and 5.2 mV at code 31, so a fixed 4 mV LSB misjudges the ends of the range, and a search that ends one step off can miss a 5 mV budget.
+     - One trim LSB is the local step at that code, from the divider equation, and the trip-error budget is 6 mV. The sizing tool picks the unit width whose largest step at 3 sigma of unit mismatch stays within that budget.
+     - The trip-per-code check (``make check``), which judges each code against its own local step, and its tests just past one step in ``tests/test_trip_code.tcl``.
+   * - R7
+     - Minor
+     - An NMOS switch passing 0.6 V at ``ss_0`` with a 1.07 V rail measures about 1.3 Mohm um, so a flying capacitor's plate cannot follow ``vtap`` within a phase.
+     - Switches that pass ``vref`` or ``vtap`` are transmission gates.
+     - The on-resistance part of the agreement check and the offset and monitor benches at ``ss_0``. Not built yet (``unbuilt:brownout:comparator``).
+   * - R8
+     - Minor
+     - A symmetric SR latch on a rail ramped from 0 V resolves on stray asymmetry, so ``release_v`` can fall near 0.3 V.
+     - The SR latch is sized asymmetrically with a weak pull toward the asserted state.
+     - The ``ramp`` bench at every corner. Not built yet (``unbuilt:brownout:ramp_bench``).
+   * - S1
+     - Serious
+     - The flag is released at 1.2 V and the rail drops to 0.7 V within one clock period. Below about 1.07 V the comparator has no headroom and its switches barely conduct, so the latch gets no useful signal and the SR latch can keep the flag released. The weak pull settles power-up only.
+     - A coarse low-rail detector forces the SR latch asserted wherever the comparator is not valid. A bench drops the rail fast from 1.2 V to several levels down to 0.3 V, with mismatch samples.
+     - Not built yet. The rule stands in ``unbuilt:brownout:clock_generator`` and the bench in ``brownout:spec:delay``.
+   * - S2
+     - Serious
+     - The calibration sets the SR latch by an initial condition before each trial, which a user cannot do. On a chip the flag stays asserted from the last trial and shorts the hysteresis segment. At ``vref`` = 0.615 V and tt_85 the schematic divider gives code 16 a falling trip of 1.1069 V, and code 8 a falling trip of 1.0762 V but a rising trip of 1.0949 V, so with the rail at 1.08 V the code-8 trial reads asserted and the search walks down to a code whose trip lies below 1.07 V.
+     - The user's trim procedure raises the rail to 1.2 V until the flag releases before each trial, then returns it to 1.08 V. One bench calibration runs this way, with no initial condition.
+     - Not built yet. The rule stands in ``unbuilt:brownout:calibration``. The divider figures come from ``tests/cases/review_divider_dc.sp`` on the schematic netlist.
+   * - S3
+     - Serious
+     - Bisection inside the one-code bracket can only return a trip inside that bracket, so a wrong segment (an MSB of 19 units) or the planted MSB short passes. With the MSB segment shorted at ``vref`` = 0.615 V the divider trips at 1.1069 V at every code (same run as S2), yet such a bench would report about 1.080 V.
+     - The monitor bench simulates both ends of the bracket before bisecting. If they do not disagree it widens the bracket well past 1.07 V and 1.09 V until they do, and prints nothing if they never do.
+     - Not built yet. The rule stands in ``brownout:spec:trip_falling``, and the fault ``trim_msb_short_trip`` must then fail that row.
+
+The S2 and S3 figures were made by this run, from the project's root after ``make netlist``::
+
+    mkdir -p build/runs/review
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/review/
+    cd build/runs/review && PDK=ihp-sg13g2 ngspice -b ../../../tests/cases/review_divider_dc.sp
