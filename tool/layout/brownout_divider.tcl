@@ -260,8 +260,8 @@ proc combinations {items k} {
 
 # Choose the row pattern
 # Row 0 holds the vss end, so it always belongs to the bottom string. Among
-# all patterns, take the one whose row centroids agree best, then the one
-# whose second moments agree best, which also cancels a curved gradient.
+# the patterns whose centroids agree to within 0.05 of a row pitch, take the
+# one whose second moments agree best, which also cancels a curved gradient.
 set candidates {}
 for {set r 1} {$r < $row_count} {incr r} {lappend candidates $r}
 set best {}
@@ -276,9 +276,10 @@ foreach top_rows [combinations $candidates $rows_top] {
         [expr {$rows_bottom * $slots_per_row - $bottom_units}]]
     set top_m [moments $top_rows $top_spares $row_count $slots_per_row]
     set bottom_m [moments $bottom_rows $bottom_spares $row_count $slots_per_row]
-    set first [expr {round(1e6 * abs([lindex $top_m 0] - [lindex $bottom_m 0]))}]
+    set first [expr {round(10 * abs([lindex $top_m 0] - [lindex $bottom_m 0]))}]
     set second [expr {abs([lindex $top_m 1] - [lindex $bottom_m 1])}]
-    set score [list $first $second]
+    set score [list $first $second \
+        [expr {[lindex $top_m 0] - [lindex $bottom_m 0]}]]
     if {$best eq "" || $first < [lindex $best 0 0] ||
         ($first == [lindex $best 0 0] && $second < [lindex $best 0 1] - 1e-9)} {
         set best [list $score $top_rows $bottom_rows \
@@ -291,7 +292,8 @@ for {set r 0} {$r < $row_count} {incr r} {
     append pattern [expr {[lsearch $top_rows $r] >= 0 ? "A" : "B"}]
 }
 puts "brownout_divider: rows from the bottom $pattern (A top $top_units, B bottom $bottom_units)"
-puts "brownout_divider: second-moment mismatch [format %.3f [lindex $best_score 1]] rows^2"
+puts "brownout_divider: centroid offset [format %.4f [lindex $best_score 2]] rows,\
+ second-moment mismatch [format %.3f [lindex $best_score 1]] rows^2"
 
 proc opposite {line} {
     return [expr {$line eq "top" ? "bottom" : "top"}]
@@ -311,24 +313,6 @@ proc head_line_y {r line} {
     global head_y
     set y [row_centre_y $r]
     return [expr {$line eq "top" ? $y + $head_y : $y - $head_y}]
-}
-
-# Chain the rows
-# The bottom string climbs from row 0, the top string comes back down, so
-# vtap sits at the top of the array and both strings end on short tracks.
-set chain {}
-foreach r [lsort -integer $bottom_rows] {lappend chain [list B $r]}
-foreach r [lsort -integer -decreasing $top_rows] {lappend chain [list A $r]}
-
-set rows [dict create]
-set side left
-foreach link $chain {
-    lassign $link string r
-    lassign [dict get $row_spares $r] left right
-    set units [expr {$slots_per_row - $left - $right}]
-    dict set rows $r [dict create string $string units $units left $left \
-        right $right side $side line top]
-    set side [expr {$side eq "left" ? "right" : "left"}]
 }
 
 proc unit_slot {r i} {
@@ -358,40 +342,106 @@ proc exit_side {r} {
     return [expr {[dict get $rows $r side] eq "left" ? "right" : "left"}]
 }
 
-# Locate the tap nodes along the bottom string
-set tap_places {}
-set first_row [lindex $chain 0 1]
-foreach tap $tap_nodes {
-    lassign $tap name count
-    set before 0
-    set found 0
-    foreach link $chain {
-        lassign $link string r
-        if {$string ne "B"} continue
-        set units [dict get $rows $r units]
-        if {$count > $before && $count < $before + $units} {
-            set c [expr {$count - $before}]
-            lappend tap_places [list $name $r $c]
-            set found 1
-            break
+proc permutations {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    foreach item $items {
+        set rest [lsearch -all -inline -exact -not $items $item]
+        foreach tail [permutations $rest] {
+            lappend result [concat [list $item] $tail]
         }
-        incr before $units
     }
-    if {!$found} {
-        puts stderr "brownout_divider: tap $name falls on a row end, which this floorplan cannot route"
-        exit 1
-    }
+    return $result
 }
 
-# Face the row-0 taps towards the switches
-set bottom_votes 0
-foreach place $tap_places {
-    lassign $place name r c
-    if {$r == $first_row} {
-        incr bottom_votes [expr {($c - 1) % 2 == 0 ? 1 : -1}]
+# Chain the rows and place the taps for one start side and row order
+# Returns an empty string when a tap lands on a row end, two taps share a
+# column, or a tap's drop to the switches would cross a row end.
+proc plan_chain {start_side bottom_order} {
+    global rows chain tap_places tap_nodes top_rows row_spares slots_per_row
+    set chain {}
+    foreach r $bottom_order {lappend chain [list B $r]}
+    foreach r [lsort -integer -decreasing $top_rows] {lappend chain [list A $r]}
+    set rows [dict create]
+    set side $start_side
+    foreach link $chain {
+        lassign $link string r
+        lassign [dict get $row_spares $r] left right
+        set units [expr {$slots_per_row - $left - $right}]
+        dict set rows $r [dict create string $string units $units left $left \
+            right $right side $side line top]
+        set side [expr {$side eq "left" ? "right" : "left"}]
     }
+
+    # Locate the taps along the bottom string
+    set tap_places {}
+    foreach tap $tap_nodes {
+        lassign $tap name count
+        set before 0
+        set place ""
+        foreach r $bottom_order {
+            set units [dict get $rows $r units]
+            if {$count > $before && $count < $before + $units} {
+                set place [list $name $r [expr {$count - $before}]]
+                break
+            }
+            incr before $units
+        }
+        if {$place eq ""} {return ""}
+        lappend tap_places $place
+    }
+
+    # Face the row-0 taps towards the switches
+    set votes 0
+    foreach place $tap_places {
+        lassign $place name r c
+        if {$r == 0} {
+            incr votes [expr {($c - 1) % 2 == 0 ? 1 : -1}]
+        }
+    }
+    dict set rows 0 line [expr {$votes >= 0 ? "top" : "bottom"}]
+
+    # Keep every drop in its own column between the active units
+    set used {}
+    foreach place $tap_places {
+        lassign $place name r c
+        set column [expr {min([unit_slot $r [expr {$c - 1}]], [unit_slot $r $c])}]
+        if {[lsearch $used $column] >= 0} {return ""}
+        lappend used $column
+        set lowest [expr {[strap_line $r [expr {$c - 1}]] eq "top" ? $r : $r - 1}]
+        for {set below 0} {$below <= $lowest} {incr below} {
+            set row [dict get $rows $below]
+            if {$column < 1 + [dict get $row left] ||
+                $column + 1 > $slots_per_row - [dict get $row right]} {
+                return ""
+            }
+        }
+    }
+    return ok
 }
-dict set rows $first_row line [expr {$bottom_votes >= 0 ? "top" : "bottom"}]
+
+# Chain the rows
+# The bottom string climbs from row 0 and the top string comes back down, so
+# vtap sits at the top of the array. Try the plain ascending order first and
+# fall back to other start sides and row orders only where a tap would clash.
+set planned 0
+foreach order [permutations [lsort -integer [lrange $bottom_rows 1 end]]] {
+    foreach start_side {left right} {
+        if {[plan_chain $start_side [concat 0 $order]] ne ""} {
+            set planned 1
+            break
+        }
+    }
+    if {$planned} break
+}
+if {!$planned} {
+    puts stderr "brownout_divider: no row order places every tap where it can be routed"
+    exit 1
+}
+set first_side [dict get $rows 0 side]
+puts "brownout_divider: bottom string rows [lmap link $chain {
+    if {[lindex $link 0] eq "B"} {lindex $link 1} else continue
+}], starting on the $first_side"
 
 # Place the units
 set total_slots [expr {$slots_per_row + 2}]
@@ -430,13 +480,18 @@ dict for {r row} $rows {
     foreach line {top bottom} {
         set y [head_line_y $r $line]
         set left_end [expr {[slot_x $last_left] + $head_half_w}]
-        if {$r == $first_row && $line eq [dict get $row line]} {
+        set right_end [expr {[slot_x $first_right] - $head_half_w}]
+        if {$r == 0 && $line eq [dict get $row line]} {
             # Join the string's vss end to the dummy tie
-            set left_end [expr {[slot_x [unit_slot $r 0]] + $head_half_w}]
+            set entry_x [slot_x [unit_slot 0 0]]
+            if {$first_side eq "left"} {
+                set left_end [expr {$entry_x + $head_half_w}]
+            } else {
+                set right_end [expr {$entry_x - $head_half_w}]
+            }
         }
         add_rect m1 $spine_left_inner [expr {$y - 30}] $left_end [expr {$y + 30}]
-        add_rect m1 [expr {[slot_x $first_right] - $head_half_w}] [expr {$y - 30}] \
-            $spine_right_inner [expr {$y + 30}]
+        add_rect m1 $right_end [expr {$y - 30}] $spine_right_inner [expr {$y + 30}]
     }
 }
 
@@ -544,31 +599,13 @@ add_port vdd m2 $label_x [expr {$vdd_y - 20}] [expr {$label_x + 40}] [expr {$vdd
 
 # Drop the tap nodes towards the switches
 set drops [dict create]
-set used_columns {}
 foreach place $tap_places {
     lassign $place name r c
     set slot_a [unit_slot $r [expr {$c - 1}]]
     set slot_b [unit_slot $r $c]
-    set gap_slot [expr {min($slot_a, $slot_b)}]
     set x [expr {([slot_x $slot_a] + [slot_x $slot_b]) / 2}]
     set line [strap_line $r [expr {$c - 1}]]
     set y [head_line_y $r $line]
-    if {[lsearch $used_columns $gap_slot] >= 0} {
-        puts stderr "brownout_divider: two taps share the column after slot $gap_slot"
-        exit 1
-    }
-    lappend used_columns $gap_slot
-    # Check that the drop stays between the active units of every row it crosses
-    set lowest [expr {$line eq "top" ? $r : $r - 1}]
-    for {set below 0} {$below <= $lowest} {incr below} {
-        set row [dict get $rows $below]
-        set first_active [expr {1 + [dict get $row left]}]
-        set last_active [expr {$slots_per_row - [dict get $row right]}]
-        if {$gap_slot < $first_active || $gap_slot + 1 > $last_active} {
-            puts stderr "brownout_divider: the $name drop would cross a row end in row $below"
-            exit 1
-        }
-    }
     add_via1 $x $y
     dict set drops $name [list $x $y]
     puts "brownout_divider: tap $name after unit $c of row $r, $line line"
@@ -603,17 +640,6 @@ set vss_bus_low [expr {$vss_bus_high - 80}]
 # Order the channel tracks
 # A drop comes down from the array and a riser comes up from the switches;
 # where the two nearly share an x, the drop's track must lie above the riser's.
-proc permutations {items} {
-    if {[llength $items] <= 1} {return [list $items]}
-    set result {}
-    foreach item $items {
-        set rest [lsearch -all -inline -exact -not $items $item]
-        foreach tail [permutations $rest] {
-            lappend result [concat [list $item] $tail]
-        }
-    }
-    return $result
-}
 
 proc track_order {nodes drops riser_xs} {
     foreach candidate [permutations $nodes] {
@@ -749,21 +775,28 @@ foreach node $order {
     incr t
 }
 
-# Place the substrate tap
-set tap_right [expr {[switch_x 0] + [lindex $switch_box 0] - 200}]
-set tap_left [expr {$tap_right - 100}]
-set diff_low [expr {$switch_y + [lindex $strips 0 1] - 14}]
-set diff_high [expr {$switch_y + [lindex $strips 0 3] + 14}]
-add_rect psd $tap_left $diff_low $tap_right $diff_high
-add_rect psc [expr {$tap_left + 34}] [expr {$diff_low + 34}] [expr {$tap_right - 34}] [expr {$diff_high - 34}]
-add_rect m1 [expr {$tap_left + 20}] $vss_bus_low [expr {$tap_right - 20}] [expr {$diff_high - 24}]
-add_via1 [expr {($tap_left + $tap_right) / 2}] [expr {($vss_bus_low + $vss_bus_high) / 2}]
+# Run a substrate tap under the vss bus
+# Break its Metal1 around the gate stubs; one strip along the whole switch
+# row keeps every switch within the 20 um of rule LU.b however wide it grows.
+set vss_mid [expr {($vss_bus_low + $vss_bus_high) / 2}]
+set tap_left [expr {$spine_left_inner + 60}]
+set tap_right [expr {$spine_right_inner - 60}]
+add_rect psd $tap_left [expr {$vss_mid - 30}] $tap_right [expr {$vss_mid + 30}]
+set edges [list $tap_left]
+for {set k 0} {$k < $switch_count} {incr k} {
+    lappend edges [expr {[switch_x $k] - 70}] [expr {[switch_x $k] + 70}]
+}
+lappend edges $tap_right
+foreach {left right} $edges {
+    add_rect m1 $left [expr {$vss_mid - 30}] $right [expr {$vss_mid + 30}]
+    add_rect psc [expr {$left + 20}] [expr {$vss_mid - 16}] [expr {$right - 20}] [expr {$vss_mid + 16}]
+    add_via1 [expr {($left + $right) / 2}] $vss_mid
+}
 
 # Run the spines down to the vss bus
 set top_line [head_line_y [expr {$row_count - 1}] top]
 add_rect m1 $spine_left_outer $vss_bus_low $spine_left_inner [expr {$top_line + 30}]
 add_rect m1 $spine_right_inner $vss_bus_low $spine_right_outer [expr {$top_line + 30}]
-set vss_mid [expr {($vss_bus_low + $vss_bus_high) / 2}]
 add_via1 [expr {($spine_left_outer + $spine_left_inner) / 2}] $vss_mid
 add_via1 [expr {($spine_right_outer + $spine_right_inner) / 2}] $vss_mid
 add_rect m2 $spine_left_outer $vss_bus_low $spine_right_outer $vss_bus_high
