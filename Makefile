@@ -16,9 +16,9 @@ NETLIST := build/netlist/brownout_divider.spice
 GDS := build/gds/brownout_divider.gds
 EXTRACTED := build/extracted/brownout_divider.spice
 
-.PHONY: all size generated views netlist layout extract check test clean
+.PHONY: all size generated views netlist layout abstract extract check test clean
 
-all: views netlist layout extract check
+all: views netlist layout abstract extract check
 
 # Sizes, sizing note and views from the target file
 $(SIZES): $(TARGET) $(TOOL)
@@ -50,6 +50,11 @@ $(GDS): $(SIZES) tool/layout/brownout_divider.tcl tool/layout/rhigh_layers.py
 	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(GDS)
 
 layout: $(GDS)
+
+# Copy the LEF abstract over the committed one
+abstract: $(GDS)
+	mkdir -p lef
+	cp build/lef/brownout_divider.lef lef/
 
 # Extracted netlist and the agreement check
 $(EXTRACTED): $(GDS) $(NETLIST)

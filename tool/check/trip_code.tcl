@@ -10,6 +10,9 @@ proc trip_code::deck {corner netlist counts codes prediction} {
     set bits [llength [dict get $counts trim]]
     set lines [list "* trip per code, extracted divider, $corner" [corners::header $corner]]
     lappend lines ".include $netlist"
+
+    # Use KLU, because the sparse solver takes about fourteen times longer per point with the wiring capacitors in
+    lappend lines ".option klu"
     lappend lines "Vdd vdd 0 1.2"
     set gates {}
     for {set bit 0} {$bit < $bits} {incr bit} {

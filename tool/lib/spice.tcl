@@ -1,8 +1,6 @@
 # Batch runs of ngspice
 
-namespace eval spice {
-    variable root [file normalize [file join [file dirname [info script]] .. ..]]
-}
+namespace eval spice {}
 
 # Number of runs at once: JOBS, else the cores this process may use
 proc spice::jobs {} {

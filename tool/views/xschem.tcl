@@ -40,7 +40,7 @@ proc xschem::symbol {path name left right top bottom} {
     }
     set y [expr {-$half + 20}]
     foreach pin $right {
-        lappend order $pin [expr {$width + 20}] $y inout
+        lappend order $pin [expr {$width + 20}] $y out
         incr y 20
     }
     set y [expr {-$half + 20}]
@@ -91,10 +91,13 @@ proc xschem::divider {folder sizes} {
     lappend segments top $top_units vtap vdd ""
 
     set ports [list vdd vss vtap]
+    set directions {vdd iopin vss iopin vtap opin}
     for {set bit 0} {$bit < [llength $trim_units]} {incr bit} {
         lappend ports trim$bit
+        dict set directions trim$bit ipin
     }
     lappend ports hyst
+    dict set directions hyst ipin
 
     set lines [header]
     lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
@@ -140,7 +143,8 @@ proc xschem::divider {folder sizes} {
     set index 0
     foreach port $ports {
         incr index
-        lappend lines "C \{iopin.sym\} $x $y 0 0 \{name=p$index lab=$port\}"
+        set kind [dict get $directions $port]
+        lappend lines "C \{$kind.sym\} $x $y 0 0 \{name=p$index lab=$port\}"
         incr y -40
     }
     write [file join $folder brownout_divider.sch] $lines
