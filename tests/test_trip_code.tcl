@@ -18,44 +18,63 @@ proc ratio {trip steps} {
     return [expr {0.6 / ($trip + $steps * 0.004)}]
 }
 
-proc simulated {errors} {
+# Simulated ratios at every corner, code and edge, with the given errors in steps
+proc simulated {{errors {}}} {
     set simulated [dict create]
-    foreach {corner code steps} $errors {
-        dict set simulated $corner $code [ratio [expr {$code ? 1.080 : 1.076}] $steps]
+    dict for {corner data} [prediction] {
+        dict for {code figures} [dict get $data code] {
+            foreach edge {fall rise} {
+                dict set simulated $corner $code $edge [ratio [dict get $figures $edge] 0]
+            }
+        }
+    }
+    foreach {corner code edge steps} $errors {
+        set trip [dict get [prediction] $corner code $code $edge]
+        dict set simulated $corner $code $edge [ratio $trip $steps]
     }
     return $simulated
 }
 
 proc worst {errors} {
     set verdict [trip_code::judge [prediction] [simulated $errors] 0.6]
-    lassign [dict get $verdict worst_at] corner code error
-    return [format "%s %d %.3f %d" $corner $code $error [dict get $verdict failed]]
+    lassign [dict get $verdict worst_at] corner code edge error
+    return [format "%s %d %s %.3f %d" $corner $code $edge $error [dict get $verdict failed]]
 }
 
 puts "trip_code: the one-step limit"
-expect "0.999 step passes" {worst {tt_85 0 0 tt_85 1 0.999 ss_0 0 0 ss_0 1 0}} "tt_85 1 0.999 0"
-expect "1.001 step fails" {worst {tt_85 0 0 tt_85 1 1.001 ss_0 0 0 ss_0 1 0}} "tt_85 1 1.001 1"
-expect "-1.001 step fails" {worst {tt_85 0 0 tt_85 1 0 ss_0 0 -1.001 ss_0 1 0}} "ss_0 0 -1.001 1"
+expect "0.999 step passes" {worst {tt_85 1 fall 0.999}} "tt_85 1 fall 0.999 0"
+expect "1.001 step fails" {worst {tt_85 1 fall 1.001}} "tt_85 1 fall 1.001 1"
+expect "-1.001 step fails" {worst {ss_0 0 fall -1.001}} "ss_0 0 fall -1.001 1"
+expect "1.001 step on the rising trip fails" {worst {ss_0 1 rise 1.001}} "ss_0 1 rise 1.001 1"
 
 puts "trip_code: the worst of unequal errors, in both orders"
-expect "larger second" {worst {tt_85 0 0.3 tt_85 1 0 ss_0 0 0 ss_0 1 -0.8}} "ss_0 1 -0.800 0"
-expect "larger first" {worst {tt_85 0 -0.8 tt_85 1 0 ss_0 0 0 ss_0 1 0.3}} "tt_85 0 -0.800 0"
+expect "larger second" {worst {tt_85 0 fall 0.3 ss_0 1 rise -0.8}} "ss_0 1 rise -0.800 0"
+expect "larger first" {worst {tt_85 0 rise -0.8 ss_0 1 fall 0.3}} "tt_85 0 rise -0.800 0"
 
 puts "trip_code: missing and garbled inputs fail"
 expect "missing code" {
-    trip_code::judge [prediction] [simulated {tt_85 0 0 tt_85 1 0 ss_0 0 0}] 0.6
-} "error: no simulated trip for corner ss_0, code 1"
+    set simulated [simulated]
+    dict unset simulated ss_0 1
+    trip_code::judge [prediction] $simulated 0.6
+} "error: no simulated fall trip for corner ss_0, code 1"
+expect "missing rising trip" {
+    set simulated [simulated]
+    dict unset simulated tt_85 0 rise
+    trip_code::judge [prediction] $simulated 0.6
+} "error: no simulated rise trip for corner tt_85, code 0"
 expect "missing corner" {
-    trip_code::judge [prediction] [simulated {tt_85 0 0 tt_85 1 0}] 0.6
+    set simulated [simulated]
+    dict unset simulated ss_0
+    trip_code::judge [prediction] $simulated 0.6
 } "error: no simulated trips for corner ss_0"
 expect "garbled ratio" {
-    set simulated [simulated {tt_85 0 0 tt_85 1 0 ss_0 0 0 ss_0 1 0}]
-    dict set simulated ss_0 1 abc
+    set simulated [simulated]
+    dict set simulated ss_0 1 fall abc
     trip_code::judge [prediction] $simulated 0.6
 } "error: tap ratio 'abc' *"
 expect "ratio above one" {
-    set simulated [simulated {tt_85 0 0 tt_85 1 0 ss_0 0 0 ss_0 1 0}]
-    dict set simulated tt_85 0 1.5
+    set simulated [simulated]
+    dict set simulated tt_85 0 rise 1.5
     trip_code::judge [prediction] $simulated 0.6
 } "error: tap ratio '1.5' *"
 expect "empty prediction" {trip_code::judge {} {} 0.6} "error: the prediction holds no code"
