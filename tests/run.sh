@@ -8,8 +8,8 @@ passed=0
 failed=0
 failures=()
 
-# Run one stage, time it and count it
-stage() {
+# Run one stage and time it, leaving its result in status
+run_stage() {
     local name=$1
     shift
     local start=$SECONDS
@@ -21,27 +21,40 @@ stage() {
     fi
     cat "build/ci/$name.out"
     echo "== stage $name: $status in $((SECONDS - start)) s"
+}
+
+# Run one stage and count it as one step
+stage() {
+    run_stage "$@"
     if [ "$status" = pass ]; then
         passed=$((passed + 1))
     else
         failed=$((failed + 1))
-        failures+=("$name")
+        failures+=("$1")
     fi
 }
 
-# Add up the counts that a test script printed
-count_tests() {
+# Run a test script and add up the counts it printed
+test_stage() {
     local name=$1
     local line
+    run_stage "$@"
     line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "build/ci/$name.out" | tail -n 1)
     if [ -z "$line" ]; then
         echo "== $name printed no count line"
         failed=$((failed + 1))
-        failures+=("$name count")
+        failures+=("$name")
         return
     fi
     passed=$((passed + $(echo "$line" | cut -d' ' -f1)))
     failed=$((failed + $(echo "$line" | cut -d' ' -f3)))
+    if [ "$status" = fail ] && [ "$(echo "$line" | cut -d' ' -f3)" -eq 0 ]; then
+        echo "== $name exited with an error after counting no failure"
+        failed=$((failed + 1))
+    fi
+    if [ "$(echo "$line" | cut -d' ' -f3)" -gt 0 ] || [ "$status" = fail ]; then
+        failures+=("$name")
+    fi
 }
 
 # Build every view and layout from source
@@ -52,9 +65,7 @@ stage extract make extract
 
 # Run the tool's tests
 for test in tests/test_*.tcl; do
-    name=$(basename "$test" .tcl)
-    stage "$name" tclsh "$test"
-    count_tests "$name"
+    test_stage "$(basename "$test" .tcl)" tclsh "$test"
 done
 
 # Run the agreement check and the sign-off

@@ -63,9 +63,15 @@ expect "corner names and models" {
     set text [read $limits]
     close $limits
     set found {}
-    foreach {all name process temp} [regexp -all -inline {name = "([a-z_0-9]+)"\s+process = "([a-z]+)"\s+vdd = [0-9.]+\s+temp = ([0-9]+)} $text] {
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        regexp {name = "([a-z_0-9]+)"} $block -> name
+        regexp {process = "([a-z]+)"} $block -> process
+        regexp {temp = ([0-9]+)} $block -> temp
+        set passive typ
+        regexp {res = "([a-z]+)"} $block -> passive
         set corner [corners::get $name]
-        lappend found [expr {[dict get $corner process] eq $process && [dict get $corner temp] == $temp}]
+        lappend found [expr {[dict get $corner process] eq $process && [dict get $corner temp] == $temp
+            && [dict get $corner passive] eq $passive}]
     }
     list [llength $found] [lsort -unique $found]
 } {10 1}

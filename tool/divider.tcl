@@ -118,21 +118,28 @@ proc divider::unit_deck {title header units} {
     return [join $lines "\n"]
 }
 
-# Deck of one switch at each of its biases
-proc divider::switch_deck {title header width nf biases rail} {
+# Deck of one switch at each of its biases, with an optional rhigh unit fed by 1 uA
+proc divider::switch_deck {title header width nf biases rail {unit {}}} {
     set lines [list "* $title" $header "Vg g 0 $rail"]
     set index 0
     foreach {name source} $biases {
         lappend lines "Vs$index s$index 0 $source"
         lappend lines "Vd$index d$index s$index 1m"
-        lappend lines "XM$index d$index g s$index 0 sg13_lv_nmos w=$width l=$divider::switch_l ng=$nf m=1"
+        lappend lines "XM$index d$index g s$index 0 sg13_lv_nmos w=[um $width]u l=[um $divider::switch_l]u ng=$nf m=1"
         incr index
+    }
+    if {[llength $unit]} {
+        lassign $unit w l
+        lappend lines "IU 0 u0 1u" "XU u0 0 0 rhigh w=$w l=$l m=1 b=0"
     }
     lappend lines ".control" "set num_threads=1" "op"
     set index 0
     foreach {name source} $biases {
         lappend lines "let $name = 1m / (-i(vd$index))" "print $name"
         incr index
+    }
+    if {[llength $unit]} {
+        lappend lines "let unit = v(u0) / 1u" "print unit"
     }
     lappend lines ".endc" ".end"
     return [join $lines "\n"]
@@ -259,10 +266,8 @@ proc divider::size {target rundir} {
     set folders {}
     foreach corner [corners::names] {
         set folder [file join $rundir switch_probe $corner]
-        set deck [switch_deck "switch probe, $corner" [corners::header $corner] $probe_switch_w 1 $biases $rail_low]
-        set deck [string map [list ".control" "XU 0 u0 0 rhigh w=$unit_w l=$unit_l m=1 b=0\nIU 0 u0 1u\n.control"] $deck]
-        set deck [string map [list ".endc" "let unit = v(u0) / 1u\nprint unit\n.endc"] $deck]
-        spice::prepare $folder $deck
+        spice::prepare $folder [switch_deck "switch probe, $corner" [corners::header $corner] \
+            $probe_switch_w 1 $biases $rail_low [list $unit_w $unit_l]]
         lappend folders $folder
     }
     set probes [spice::run $folders {ron_* unit}]
@@ -287,8 +292,8 @@ proc divider::size {target rundir} {
     set folders {}
     foreach corner [corners::names] {
         set folder [file join $rundir switch_final $corner]
-        set deck [switch_deck "switch on-resistance, $corner" [corners::header $corner] [um $switch_w]u $nf $biases $rail_low]
-        spice::prepare $folder $deck
+        spice::prepare $folder [switch_deck "switch on-resistance, $corner" [corners::header $corner] \
+            $switch_w $nf $biases $rail_low]
         lappend folders $folder
     }
     set finals [spice::run $folders {ron_*}]
@@ -314,9 +319,8 @@ proc divider::size {target rundir} {
         top_units $top fixed_units [dict get $counts fixed] hyst_units [dict get $counts hyst] \
         trim_units [dict get $counts trim] default_code [dict get $counts default] \
         switch_w $switch_w switch_l $divider::switch_l switch_nf $nf]
-    return [dict create sizes $sizes counts $counts choices $choices probes $probes \
-        biases $biases prediction $prediction unit_least $unit_least rail_low $rail_low \
-        worst_code $worst_code]
+    return [dict create sizes $sizes counts $counts choices $choices prediction $prediction \
+        unit_least $unit_least rail_low $rail_low worst_code $worst_code]
 }
 
 # Falling and rising trip and local step at one code

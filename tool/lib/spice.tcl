@@ -17,6 +17,9 @@ proc spice::jobs {} {
 # Write a deck into its own run folder beside the kit's .spiceinit
 proc spice::prepare {folder deck} {
     global env
+    if {![info exists env(PDK_ROOT)]} {
+        return -code error "PDK_ROOT is not set"
+    }
     file mkdir $folder
     set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $init]} {
