@@ -13,15 +13,27 @@ TOOL := $(wildcard tool/*.tcl tool/lib/*.tcl tool/views/*.tcl tool/check/*.tcl)
 
 SIZES := build/brownout/sizes.tcl
 NETLIST := build/netlist/brownout_divider.spice
+PREAMP_NETLIST := build/netlist/brownout_preamp.spice
 GDS := build/gds/brownout_divider.gds
 EXTRACTED := build/extracted/brownout_divider.spice
 
-.PHONY: all size generated views netlist layout abstract extract check test clean
+.PHONY: all size generated views netlist layout abstract extract check check-gm tables test clean
 
 all: views netlist layout abstract extract check
+	$(MAKE) check-gm
 
-# Sizes, sizing note and views from the target file
-$(SIZES): $(TARGET) $(TOOL)
+# gm/ID tables, rebuilt when the kit's MOS models or the table code change
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+TABLES := build/tables/stamp
+
+$(TABLES): $(wildcard $(MODELS)/sg13g2_moslv_*.lib) $(MODELS)/cornerMOSlv.lib tool/lib/gmid.tcl
+	$(TCLSH) tool/sizer.tcl tables
+	touch $@
+
+tables: $(TABLES)
+
+# Sizes, sizing notes and views from the target file
+$(SIZES): $(TARGET) $(TOOL) $(TABLES)
 	$(TCLSH) tool/sizer.tcl size $(TARGET) --out build/generated
 
 size: $(SIZES)
@@ -33,7 +45,7 @@ generated: $(SIZES)
 views: generated
 	mkdir -p xschem doc/brownout
 	cp build/generated/xschem/*.sch build/generated/xschem/*.sym xschem/
-	cp build/generated/doc/brownout/divider.md doc/brownout/
+	cp build/generated/doc/brownout/divider.md build/generated/doc/brownout/comparator.md doc/brownout/
 
 # LVS netlist from the committed schematic
 $(NETLIST): xschem/brownout_divider.sch xschem/brownout_divider.sym
@@ -41,7 +53,12 @@ $(NETLIST): xschem/brownout_divider.sch xschem/brownout_divider.sym
 	$(XSCHEM) -o build/netlist -N brownout_divider.spice xschem/brownout_divider.sch
 	grep -q '^.subckt brownout_divider ' $@
 
-netlist: $(NETLIST)
+$(PREAMP_NETLIST): xschem/brownout_preamp.sch xschem/brownout_preamp.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout_preamp.spice xschem/brownout_preamp.sch
+	grep -q '^.subckt brownout_preamp ' $@
+
+netlist: $(NETLIST) $(PREAMP_NETLIST)
 
 # Layout, rhigh layers and LEF
 $(GDS): $(SIZES) tool/layout/brownout_divider.tcl tool/layout/rhigh_layers.py
@@ -64,6 +81,12 @@ extract: $(EXTRACTED)
 
 check: $(EXTRACTED) $(SIZES)
 	$(TCLSH) tool/sizer.tcl check $(TARGET)
+
+# gm agreement of the preamplifier and the divider switches. It reads the sizes and tables
+# that were built and never remakes them, so that a patched engine is judged on the same sizes.
+check-gm: $(PREAMP_NETLIST) $(NETLIST)
+	$(TCLSH) tool/sizer.tcl check-gm $(TARGET)
+
 
 test:
 	bash tests/run.sh

@@ -26,7 +26,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A gm check over every transistor fails on a clean copy, because on switches are out of saturation, off switches carry almost no current and logic carries none. The tables held no gm column that a fault could swap.
      - gm and gm/ID are checked on DC-biased devices at an operating point with the clock held in phase 1, switches by on-resistance at their real drain-source voltage, and logic is listed as left out. gm is formed from gm/ID and ID at one line.
-     - ``make check-gm`` on a clean copy and under ``swap_gm_gmid``. Not built yet (``unbuilt:tool:gm_agreement``). The divider's switches already carry their on-resistance from an ngspice operating point at their real bias.
+     - ``make check-gm`` (stage ``check_gm`` of ``make test``), which compares gm and gm/ID of every preamplifier transistor at tt_85, ss_0 and ff_85 with the rail at 1.07 V and 1.2 V, and the on-resistance of every divider switch that is on, and lists the off switches as left out. The ``[[fault]]`` entry ``swap_gm_gmid`` in ``signoff/brownout.toml`` runs the same command on a copy with ``tests/faults/swap_gm_gmid.patch`` applied, and the check must fail. Its limit tests are in ``tests/test_gm.tcl``.
    * - R4
      - Serious
      - Equation (9) of the power cloud system paper uses the load resistance. With current-sink loads the bench sees an infinite RL, 4.7 dB to 6 dB away from the equation, and a PMOS follower with its well on ``vin`` loses another 1.2 dB.
@@ -56,7 +56,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The flag is released at 1.2 V and the rail drops to 0.7 V within one clock period. Below about 1.07 V the comparator has no headroom and its switches barely conduct, so the latch gets no useful signal and the SR latch can keep the flag released. The weak pull settles power-up only.
      - A coarse low-rail detector forces the SR latch asserted wherever the comparator is not valid. A bench drops the rail fast from 1.2 V to several levels down to 0.3 V, with mismatch samples.
-     - Not built yet. The rule stands in ``unbuilt:brownout:clock_generator`` and the bench in ``brownout:spec:delay``.
+     - Not built yet. The detector stands open as ``unbuilt:brownout:low_rail_detector`` and its benches as ``unbuilt:brownout:drop_bench`` in ``signoff/pending``.
    * - S2
      - Serious
      - The calibration sets the SR latch by an initial condition before each trial, which a user cannot do. On a chip the flag stays asserted from the last trial and shorts the hysteresis segment. At ``vref`` = 0.615 V and tt_85 the schematic divider gives code 16 a falling trip of 1.1069 V, and code 8 a falling trip of 1.0762 V but a rising trip of 1.0949 V, so with the rail at 1.08 V the code-8 trial reads asserted and the search walks down to a code whose trip lies below 1.07 V.

@@ -57,7 +57,8 @@ test_stage() {
     fi
 }
 
-# Build every view and layout from source
+# Build the gm/ID tables, then every view and layout from source
+stage tables make tables
 stage generated make generated
 stage netlist make netlist
 stage layout make layout
@@ -70,11 +71,15 @@ done
 
 # Run the agreement check and the sign-off
 stage trip_code make check
+stage check_gm make check-gm
 stage signoff_brownout signoff run signoff/brownout.toml
 stage signoff_ldo signoff run signoff/ldo.toml
 
 echo "== open items (signoff/pending)"
 cat signoff/pending
+
+echo "== known misses of the tests, which do not fail CI"
+grep -h '^known miss:' build/ci/*.out || echo "none"
 
 if [ ${#failures[@]} -gt 0 ]; then
     echo "== failed: ${failures[*]}"

@@ -19,6 +19,9 @@ foreach {case expected} {
     targets_tolerance_past_range.tcl  "error: *key 'vref_tolerance': 0.2001 is outside its physical range*"
     targets_unknown_key.tcl           "error: *key 'clock_duty': not a key of block brownout"
     targets_garbled.tcl               "error: *not a Tcl dict*"
+    targets_rail_low_above_trip.tcl   "error: *key 'rail_low': lowest rail 1.0801 V must lie below the trip*"
+    targets_preamp_over_budget.tcl    "error: *key 'preamp_current': divider_current plus preamp_current must be smaller*"
+    targets_offset_negative.tcl       "error: *key 'offset': -1.5e-3 is outside its physical range*"
 } {
     expect $case {targets::read [file join $cases $case]} $expected
 }

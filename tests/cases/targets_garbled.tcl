@@ -15,5 +15,8 @@ trip_error      0.006
 
 max_current     12.0e-6
 divider_current 2.0e-6
+preamp_current  5.0e-6
+offset          1.5e-3
+rail_low        1.07
 max_area        20000.0e-12
 rail {1.2

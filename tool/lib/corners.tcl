@@ -14,6 +14,11 @@ namespace eval corners {
         fs_0   fs  0  typ
         fs_85  fs  85 typ
     }
+
+    # Room-temperature corner of the gm/ID tables only
+    variable extra {
+        tt_27  tt  27 typ
+    }
 }
 
 proc corners::names {} {
@@ -25,9 +30,20 @@ proc corners::names {} {
     return $names
 }
 
+# Corners of the gm/ID tables
+proc corners::table_names {} {
+    variable extra
+    set names [names]
+    foreach {name process temp passive} $extra {
+        lappend names $name
+    }
+    return $names
+}
+
 proc corners::get {name} {
     variable table
-    foreach {corner process temp passive} $table {
+    variable extra
+    foreach {corner process temp passive} [concat $table $extra] {
         if {$corner eq $name} {
             return [dict create name $name process $process temp $temp passive $passive]
         }

@@ -7,6 +7,7 @@ namespace eval targets {
     variable keys
     set keys(brownout) {
         rail            0.5     5.0
+        rail_low        0.5     5.0
         trip            0.1     5.0
         hysteresis      1e-4    0.5
         vref            0.05    5.0
@@ -17,6 +18,8 @@ namespace eval targets {
         trip_error      1e-5    0.1
         max_current     1e-9    1e-2
         divider_current 1e-9    1e-2
+        preamp_current  1e-9    1e-2
+        offset          1e-5    0.1
         max_area        1e-12   1e-4
     }
 }
@@ -120,5 +123,14 @@ proc targets::check_brownout {path target} {
     }
     if {$divider_current >= $max_current} {
         fail $path divider_current "$divider_current A must be smaller than max_current $max_current A"
+    }
+    if {$rail_low >= $trip} {
+        fail $path rail_low "lowest rail $rail_low V must lie below the trip $trip V"
+    }
+    if {$rail_low <= $vref} {
+        fail $path rail_low "lowest rail $rail_low V must lie above the reference $vref V"
+    }
+    if {$divider_current + $preamp_current >= $max_current} {
+        fail $path preamp_current "divider_current plus preamp_current must be smaller than max_current $max_current A"
     }
 }

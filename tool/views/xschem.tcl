@@ -152,3 +152,75 @@ proc xschem::divider {folder sizes} {
     set gates [lrange $ports 3 end]
     symbol [file join $folder brownout_divider.sym] brownout_divider $gates {vtap} {vdd} {vss}
 }
+
+# Schematic and symbol of the preamplifier and its bias
+proc xschem::preamp {folder sizes} {
+    set resistor [dict get $sizes resistor]
+    set w [format %.4g [dict get $resistor w]]
+    set l [format %.4g [dict get $resistor l]]
+    set count [dict get $resistor segments]
+
+    set outputs {}
+    set inputs {}
+    for {set stage 1} {$stage <= [dict get $sizes stages]} {incr stage} {
+        lappend outputs out${stage}p out${stage}n
+        lappend inputs in${stage}p in${stage}n
+    }
+    set ports [concat vdd vss $outputs $inputs]
+
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+    set label 0
+
+    # Draw the bias resistor as segments in series from vdd down to nbias
+    set above vdd
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [expr {(($i - 1) / 16) * 120}]
+        set y [expr {(($i - 1) % 16) * 80}]
+        set below [expr {$i == $count ? "nbias" : "rbias_$i"}]
+        lappend lines "C \{sg13g2_pr/rhigh.sym\} $x $y 0 0 \{name=RB$i\nw=$w\nl=$l\nmodel=rhigh\nbody=vss\nspiceprefix=X\nb=0\nm=1\n\}"
+        incr label
+        lappend lines "C \{lab_pin.sym\} $x [expr {$y - 30}] 0 0 \{name=l$label sig_type=std_logic lab=$above\}"
+        incr label
+        lappend lines "C \{lab_pin.sym\} $x [expr {$y + 30}] 0 0 \{name=l$label sig_type=std_logic lab=$below\}"
+        set above $below
+    }
+
+    # Draw the transistors in a row, each pin on a labelled net
+    set x [expr {(($count + 15) / 16) * 120 + 160}]
+    set index 0
+    foreach {name type width length multiplier drain gate source} [preamp::instances $sizes] {
+        set y [expr {($index % 3) * 160}]
+        set ng [preamp::fingers $width]
+        set mos_w [format %.4g [expr {$width * 1e6}]]u
+        set mos_l [format %.4g [expr {$length * 1e6}]]u
+        set model [preamp::model $type]
+        lappend lines "C \{sg13g2_pr/$model.sym\} $x $y 0 0 \{name=$name\nl=$mos_l\nw=$mos_w\nng=$ng\nm=$multiplier\nmodel=$model\nspiceprefix=X\n\}"
+        if {$type eq "nmos"} {
+            set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 vss]
+        } else {
+            set pins [list 20 -30 $source -20 0 $gate 20 30 $drain 20 0 vdd]
+        }
+        foreach {dx dy net} $pins {
+            incr label
+            lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] [expr {$y + $dy}] 0 [expr {$dx < 0 ? 0 : 1}] \{name=l$label sig_type=std_logic lab=$net\}"
+        }
+        incr index
+        if {$index % 3 == 0} {
+            incr x 200
+        }
+    }
+
+    # Place the ports
+    set x [expr {$x + 300}]
+    set y 0
+    set index 0
+    foreach port $ports {
+        incr index
+        set kind [expr {$port in {vdd vss} ? "iopin" : ($port in $inputs ? "ipin" : "opin")}]
+        lappend lines "C \{$kind.sym\} $x $y 0 0 \{name=p$index lab=$port\}"
+        incr y 40
+    }
+    write [file join $folder brownout_preamp.sch] $lines
+    symbol [file join $folder brownout_preamp.sym] brownout_preamp $inputs $outputs {vdd} {vss}
+}

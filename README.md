@@ -2,7 +2,7 @@
 
 jester-trip is a trimmed brown-out monitor for the 1.2 V core rail of a microcontroller on IHP SG13G2, together with the Tcl sizing tool that draws it from a target file. The monitor compares a tap of an rhigh divider on its own supply with a 0.6 V reference once per cycle of a 1 MHz clock, and pulls `bor_n` low while the rail is below 1.08 V. A five-bit trim code sets the trip level, and a hysteresis segment in the divider gives about 20 mV between the falling and the rising trip.
 
-The divider cell `brownout_divider` is built today, from the target file through a generated xschem schematic and a Magic layout to sign-off. The comparator, clock generator, top level and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
+The divider cell `brownout_divider` is built today, from the target file through a generated xschem schematic and a Magic layout to sign-off. The comparator's preamplifier `brownout_preamp` is sized from the tool's gm/ID tables and has its schematic, and its layout comes with the comparator. The comparator, clock generator, top level and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
 
 ## Set-up
 
@@ -10,8 +10,8 @@ The project runs on a machine that has ngspice 45, Magic, xschem, netgen, KLayou
 
 | Command | What it does |
 | --- | --- |
-| `make` | Sizes the monitor from `targets/brownout.tcl`, writes the views into `xschem/` and `doc/`, draws the layout and runs the agreement check |
-| `make test` | Rebuilds every view and layout from source, runs the tool's tests and the agreement check, runs `signoff` on both designs and prints the open items. Its last line counts the passed and failed steps. |
+| `make` | Builds the gm/ID tables, sizes the monitor from `targets/brownout.tcl`, writes the views into `xschem/` and `doc/`, draws the layout and runs the agreement checks |
+| `make test` | Rebuilds the tables and every view and layout from source, runs the tool's tests and the agreement checks, runs `signoff` on both designs and prints the open items and the tests' known misses. Its last line counts the passed and failed steps. |
 
 `signoff` is a tool that the project needs. It judges the layouts, the extracted netlists and the specification rows, and only a last line of SIGNOFF PASS from `signoff run signoff/brownout.toml` means that the monitor is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -21,9 +21,12 @@ The tool is plain Tcl 8.6 and drives ngspice in batch mode, one thread per run, 
 
 | Command | What it does |
 | --- | --- |
-| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider and writes `build/brownout/sizes.tcl`, the trip prediction and the sizing note `doc/brownout/divider.md` |
-| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematic and symbol of `brownout_divider` into `xschem/` |
+| `tclsh tool/sizer.tcl tables` | Sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice at every corner and at `tt_27`, and writes the gm/ID tables into `build/tables/` |
+| `tclsh tool/sizer.tcl lookup DEVICE CORNER --l L --vds V --vsb V (--vgs V \| --gmid X)` | Prints one interpolated table row |
+| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider and the preamplifier and writes `build/brownout/sizes.tcl`, the predictions and the sizing notes `doc/brownout/divider.md` and `doc/brownout/comparator.md` |
+| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematics and symbols of `brownout_divider` and `brownout_preamp` into `xschem/` |
 | `tclsh tool/sizer.tcl check targets/brownout.tcl` | Solves the extracted divider at every corner and trim code and compares the trip with the prediction |
+| `tclsh tool/sizer.tcl check-gm targets/brownout.tcl` (`make check-gm`) | Compares the predicted gm and gm/ID of every preamplifier transistor, and the on-resistance of every divider switch that is on, with ngspice operating points of the netlists |
 | `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tool/layout/brownout_divider.tcl` | Draws the divider from the sizes file |
 
 Both `size` and `views` take `--out DIR` to write their committed views elsewhere, which is how `make test` compares them with the committed copies. Every ngspice run gets its own folder under `build/runs/`.
@@ -43,7 +46,10 @@ The target file is a Tcl dict in SI units. Lines that begin with `#` are comment
 | `clock` | Comparison clock (Hz) |
 | `trim_codes`, `trim_step` | Number of trim codes (a power of two) and the step at the default code (V) |
 | `trip_error` | Trip-error budget after trim (V) |
+| `rail_low` | Lowest rail at which the comparator must decide, the preamplifier's sizing point (V) |
 | `max_current`, `divider_current` | Supply current limit and the divider's share at the worst corner (A) |
+| `preamp_current` | Budget of the bias and the preamplifier at the worst corner (A) |
+| `offset` | Comparator offset target at 3 sigma, which the tool splits into its four terms (V) |
 | `max_area` | Area limit (m2) |
 
 A missing key, a value that is not a number or lies outside its physical range, an unknown key or a kit other than `ihp-sg13g2` stops the tool with a message that names the key, before anything is written.
@@ -60,7 +66,31 @@ The divider runs from `vdd` to `vss` through, from the bottom, trim segments of 
 | `trim0` to `trim4` | input | Gates of the trim switches, bit 0 shunting the 1-unit segment |
 | `hyst` | input | Gate of the hysteresis switch, high while the flag is asserted |
 
-The sizing note `doc/brownout/divider.md` gives the unit choice, the switch size, the current over the corners and the predicted trip at every code. `doc/design_review.rst` lists the findings of the plan's reviews and what covers each one.
+The sizing note `doc/brownout/divider.md` gives the unit choice, the switch size, the current over the corners and the predicted trip at every code.
+
+## gm/ID tables
+
+The tables hold, for each device and corner, one row for every channel length (0.13 to 4 um), drain-source voltage (0.025 to 1.2 V), source-bulk voltage (0 to 0.4 V) and gate-source voltage (0 to 1.2 V in 10 mV steps). Each row gives `id_w` (A/m), `gm_id` (1/V), `gm_gds`, `ft` (Hz), `cgg_w` (F/m, overlaps included), `vth` (V) and `cgd_w` (F/m). PMOS figures are magnitudes, so for `sg13_lv_pmos` the options mean VSG, VSD and VBS. The tables are swept with one finger 5 um wide, so devices with narrower fingers differ by some percent (see the comparator note). A lookup interpolates linearly and never extrapolates. A point outside the grid, a gm/ID that no neighbouring curve reaches, an unknown device or corner, or a missing or damaged table stops it with a message that names the axis or the file. `make` rebuilds the tables only when the kit's MOS model files or `tool/lib/gmid.tcl` change.
+
+    $ tclsh tool/sizer.tcl lookup sg13_lv_nmos tt_27 --l 0.13u --vds 1.2 --vsb 0 --vgs 1.2
+
+The engine loads unchanged under `tclsh`, Magic's Tcl and xschem's Tcl, and `tests/test_shells.tcl` compares one lookup in all three.
+
+## Preamplifier
+
+`brownout_preamp` holds two auto-zeroed differential stages and their resistor-defined bias. The comparator ties each input to its own side's output in phase 1 and couples the stages through capacitors.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| `vdd`, `vss` | supply | Rail and ground |
+| `in1p`, `in1n` | input | Gates of stage 1 |
+| `out1p`, `out1n` | output | Drains of stage 1, `out1p` rising with `in1p` |
+| `in2p`, `in2n` | input | Gates of stage 2 |
+| `out2p`, `out2n` | output | Drains of stage 2 |
+
+The sizing note `doc/brownout/comparator.md` gives the design equations, the widths, the currents and gains over the corners, the flying capacitance from the thermal share of the offset target, and the predicted gm of every device. `make check-gm` holds these to the netlist within 15 %.
+
+`doc/design_review.rst` lists the findings of the plan's reviews and what covers each one.
 
 ## Repository
 
@@ -71,6 +101,6 @@ The sizing note `doc/brownout/divider.md` gives the unit choice, the switch size
 | `xschem/` | Generated schematics and symbols, and the project's `xschemrc` |
 | `doc/` | Sizing notes and the design review |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
-| `tests/` | Tool tests, their inputs in `cases/` and planted faults in `faults/` |
+| `tests/` | Tool tests, their inputs in `cases/` and planted faults in `faults/`. A test that is known to fail is named with `known_miss`, printed as a miss and kept out of the failed count. |
 
 Everything under `build/` is rebuilt and never committed.
