@@ -92,7 +92,7 @@ proc preamp::bisect {function low high {steps 32}} {
     set at_low [{*}$function $low]
     set at_high [{*}$function $high]
     if {$at_low < 0 || $at_high > 0} {
-        return -code error "no operating point between $low and $high V ([lindex $function end-1])"
+        return -code error "no operating point between $low and $high V in [lindex $function 0]"
     }
     for {set i 0} {$i < $steps} {incr i} {
         set middle [expr {0.5 * ($low + $high)}]
