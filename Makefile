@@ -19,8 +19,7 @@ EXTRACTED := build/extracted/brownout_divider.spice
 
 .PHONY: all size generated views netlist layout abstract extract check check-gm tables test clean
 
-all: views netlist layout abstract extract check
-	$(MAKE) check-gm
+all: views netlist layout abstract extract check check-gm
 
 # gm/ID tables, rebuilt when the kit's MOS models or the table code change
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -86,7 +85,6 @@ check: $(EXTRACTED) $(SIZES)
 # that were built and never remakes them, so that a patched engine is judged on the same sizes.
 check-gm: $(PREAMP_NETLIST) $(NETLIST)
 	$(TCLSH) tool/sizer.tcl check-gm $(TARGET)
-
 
 test:
 	bash tests/run.sh

@@ -150,6 +150,22 @@ proc divider::ceil_grid {value grid} {
     return [expr {ceil($value / $grid - 1e-9) * $grid}]
 }
 
+# Segments from vss upward: name, units, lower and upper node, switch gate
+proc divider::segments {divider} {
+    set segments {}
+    set lower vss
+    set bit 0
+    foreach weight [dict get $divider trim_units] {
+        lappend segments trim$bit $weight $lower t[expr {$bit + 1}] trim$bit
+        set lower t[expr {$bit + 1}]
+        incr bit
+    }
+    lappend segments hyst [dict get $divider hyst_units] $lower h hyst
+    lappend segments fixed [dict get $divider fixed_units] h vtap ""
+    lappend segments top [dict get $divider top_units] vtap vdd ""
+    return $segments
+}
+
 # Switch names and the units below each, lowest first
 proc divider::switches {counts} {
     set list {}

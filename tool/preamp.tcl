@@ -67,6 +67,19 @@ proc preamp::instances {sizes} {
     return $list
 }
 
+# Segments of the bias resistor from vdd down to nbias: name, upper and lower node
+proc preamp::resistors {sizes} {
+    set list {}
+    set above vdd
+    set count [dict get $sizes resistor segments]
+    for {set i 1} {$i <= $count} {incr i} {
+        set below [expr {$i == $count ? "nbias" : "rbias_$i"}]
+        lappend list RB$i $above $below
+        set above $below
+    }
+    return $list
+}
+
 # Fingers of a width
 proc preamp::fingers {width} {
     variable finger_max
@@ -406,13 +419,9 @@ proc preamp::gain_deck {sizes corner rail} {
     set resistor [dict get $sizes resistor]
     set lines [list "* preamplifier stage gain, $corner, $rail V" [corners::header $corner] "Vdd vdd 0 $rail"]
 
-    # Draw the bias resistor and the devices from the instance list
-    set above vdd
-    set count [dict get $resistor segments]
-    for {set i 1} {$i <= $count} {incr i} {
-        set below [expr {$i == $count ? "nbias" : "rbias_$i"}]
-        lappend lines "XRB$i $above $below 0 rhigh w=[dict get $resistor w] l=[dict get $resistor l] m=1 b=0"
-        set above $below
+    # Draw the bias resistor and the devices from their lists
+    foreach {name above below} [resistors $sizes] {
+        lappend lines "X$name $above $below 0 rhigh w=[dict get $resistor w] l=[dict get $resistor l] m=1 b=0"
     }
     foreach {name type width length multiplier drain gate source} [instances $sizes] {
         set bulk [expr {$type eq "nmos" ? 0 : "vdd"}]

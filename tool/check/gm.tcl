@@ -56,7 +56,8 @@ proc gm_check::preamp_deck {corner rail netlist sizes} {
 }
 
 # Operating-point deck of the divider at each switch setting
-proc gm_check::divider_deck {corner rail netlist bits} {
+proc gm_check::divider_deck {corner rail netlist divider} {
+    set bits [llength [dict get $divider trim_units]]
     variable settings
     set lines [list "* switch on-resistance, brownout_divider, $corner, $rail V" [corners::header $corner]]
     lappend lines ".include $netlist" "Vdd vdd 0 $rail"
@@ -73,7 +74,7 @@ proc gm_check::divider_deck {corner rail netlist bits} {
             lappend lines "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) ? $rail : 0}]"
         }
         lappend lines "alter vhyst dc=[expr {$hyst ? $rail : 0}]" "op"
-        foreach {name gate drain source} [switches $bits] {
+        foreach {name gate drain source} [switches $divider] {
             if {![on $gate $state]} {
                 continue
             }
@@ -89,15 +90,15 @@ proc gm_check::divider_deck {corner rail netlist bits} {
 }
 
 # Divider switches: name, gate, drain and source, from vss upward
-proc gm_check::switches {bits} {
+proc gm_check::switches {divider} {
     set list {}
-    set lower vss
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set upper t[expr {$bit + 1}]
-        lappend list M$bit trim$bit $upper $lower
-        set lower $upper
+    set index 0
+    foreach {segment count lower upper gate} [divider::segments $divider] {
+        if {$gate ne ""} {
+            lappend list M$index $gate $upper $lower
+            incr index
+        }
     }
-    lappend list M$bits hyst h $lower
     return $list
 }
 
@@ -180,7 +181,6 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
     set rail_low [dict get $target rail_low]
     set preamp_sizes [dict get $sizes preamp]
     set divider [dict get $sizes divider]
-    set bits [llength [dict get $divider trim_units]]
 
     # Simulate every corner and rail
     set preamp_folders {}
@@ -193,7 +193,7 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
             spice::prepare $folder [preamp_deck $corner $level $preamp_netlist $preamp_sizes]
             lappend preamp_folders $folder
             set folder [file join $rundir divider $tag]
-            spice::prepare $folder [divider_deck $corner $level $divider_netlist $bits]
+            spice::prepare $folder [divider_deck $corner $level $divider_netlist $divider]
             lappend divider_folders $folder
             lappend points $corner $level
         }
@@ -219,7 +219,7 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
 
         # Compare each switch that is on by its on-resistance
         foreach {setting state} $settings {
-            foreach {name gate drain source} [switches $bits] {
+            foreach {name gate drain source} [switches $divider] {
                 if {![on $gate $state]} {
                     continue
                 }
@@ -236,7 +236,7 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
     # List what carries no DC current
     set left_out {}
     foreach {setting state} $settings {
-        foreach {name gate drain source} [switches $bits] {
+        foreach {name gate drain source} [switches $divider] {
             if {![on $gate $state]} {
                 lappend left_out "divider $name ($setting)" "off, so it carries no DC current"
             }

@@ -77,18 +77,7 @@ proc xschem::divider {folder sizes} {
     set mos_w [format %.4g [expr {$switch_w * 1e6}]]u
     set mos_l [format %.4g [expr {$switch_l * 1e6}]]u
 
-    # Segments from vss upward: name, units, lower and upper node, switch gate
-    set segments {}
-    set lower vss
-    set bit 0
-    foreach weight $trim_units {
-        lappend segments trim$bit $weight $lower t[expr {$bit + 1}] trim$bit
-        set lower t[expr {$bit + 1}]
-        incr bit
-    }
-    lappend segments hyst $hyst_units $lower h hyst
-    lappend segments fixed $fixed_units h vtap ""
-    lappend segments top $top_units vtap vdd ""
+    set segments [divider::segments $divider]
 
     set ports [list vdd vss vtap]
     set directions {vdd iopin vss iopin vtap opin}
@@ -173,17 +162,16 @@ proc xschem::preamp {folder sizes} {
     set label 0
 
     # Draw the bias resistor as segments in series from vdd down to nbias
-    set above vdd
-    for {set i 1} {$i <= $count} {incr i} {
-        set x [expr {(($i - 1) / 16) * 120}]
-        set y [expr {(($i - 1) % 16) * 80}]
-        set below [expr {$i == $count ? "nbias" : "rbias_$i"}]
-        lappend lines "C \{sg13g2_pr/rhigh.sym\} $x $y 0 0 \{name=RB$i\nw=$w\nl=$l\nmodel=rhigh\nbody=vss\nspiceprefix=X\nb=0\nm=1\n\}"
+    set i 0
+    foreach {name above below} [preamp::resistors $sizes] {
+        set x [expr {($i / 16) * 120}]
+        set y [expr {($i % 16) * 80}]
+        lappend lines "C \{sg13g2_pr/rhigh.sym\} $x $y 0 0 \{name=$name\nw=$w\nl=$l\nmodel=rhigh\nbody=vss\nspiceprefix=X\nb=0\nm=1\n\}"
         incr label
         lappend lines "C \{lab_pin.sym\} $x [expr {$y - 30}] 0 0 \{name=l$label sig_type=std_logic lab=$above\}"
         incr label
         lappend lines "C \{lab_pin.sym\} $x [expr {$y + 30}] 0 0 \{name=l$label sig_type=std_logic lab=$below\}"
-        set above $below
+        incr i
     }
 
     # Draw the transistors in a row, each pin on a labelled net
