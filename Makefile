@@ -9,17 +9,20 @@ TCLSH ?= tclsh
 TARGET := targets/brownout.tcl
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM_BENCH := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 0'
 TOOL := $(wildcard tool/*.tcl tool/lib/*.tcl tool/views/*.tcl tool/check/*.tcl)
 
 SIZES := build/brownout/sizes.tcl
 NETLIST := build/netlist/brownout_divider.spice
 PREAMP_NETLIST := build/netlist/brownout_preamp.spice
+COMPARATOR_NETLIST := build/netlist/brownout_comparator.spice
+BENCH_NETLIST := build/netlist/bench_offset.spice
 GDS := build/gds/brownout_divider.gds
 EXTRACTED := build/extracted/brownout_divider.spice
 
-.PHONY: all size generated views netlist layout abstract extract check check-gm tables test clean
+.PHONY: all size generated views netlist layout abstract extract check check-gm check-guard-ring tables test clean
 
-all: views netlist layout abstract extract check check-gm
+all: views netlist layout abstract extract check check-gm check-guard-ring
 
 # gm/ID tables, rebuilt when the kit's MOS models or the table code change
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
@@ -57,33 +60,69 @@ $(PREAMP_NETLIST): xschem/brownout_preamp.sch xschem/brownout_preamp.sym
 	$(XSCHEM) -o build/netlist -N brownout_preamp.spice xschem/brownout_preamp.sch
 	grep -q '^.subckt brownout_preamp ' $@
 
-netlist: $(NETLIST) $(PREAMP_NETLIST)
+$(COMPARATOR_NETLIST): xschem/brownout_comparator.sch xschem/brownout_comparator.sym xschem/brownout_preamp.sch \
+		xschem/brownout_preamp.sym xschem/brownout_latch.sch xschem/brownout_latch.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout_comparator.spice xschem/brownout_comparator.sch
+	grep -q '^.subckt brownout_comparator ' $@
+	! grep -q 'IS MISSING' $@
+
+# Offset bench deck, which signoff runs on the extracted comparator
+# xschem exits with status 10 on this bench although it writes the whole netlist, so the
+# rule judges the netlist itself: the comparator's instance and the control block.
+$(BENCH_NETLIST): xschem/bench_offset.sch xschem/brownout_comparator.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	rm -f $@
+	-$(XSCHEM_BENCH) -o build/netlist -N bench_offset.spice xschem/bench_offset.sch
+	grep -q '^X1 .* brownout_comparator$$' $@
+	grep -q '^\.control' $@
+	grep -q '^\.endc' $@
+	! grep -q 'IS MISSING' $@
+
+netlist: $(NETLIST) $(PREAMP_NETLIST) $(COMPARATOR_NETLIST) $(BENCH_NETLIST)
 
 # Layout, rhigh layers and LEF
-$(GDS): $(SIZES) tool/layout/brownout_divider.tcl tool/layout/rhigh_layers.py
+LAYOUT_SHARED := tool/layout/common.tcl tool/layout/rhigh_layers.py
+COMPARATOR_GDS := build/gds/brownout_comparator.gds
+
+$(GDS): $(SIZES) tool/layout/brownout_divider.tcl $(LAYOUT_SHARED)
 	mkdir -p build/gds build/mag build/lef
 	$(MAGIC) tool/layout/brownout_divider.tcl
 	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(GDS)
 
-layout: $(GDS)
+$(COMPARATOR_GDS): $(SIZES) tool/layout/brownout_comparator.tcl tool/preamp.tcl tool/comparator.tcl $(LAYOUT_SHARED)
+	mkdir -p build/gds build/mag build/lef
+	$(MAGIC) tool/layout/brownout_comparator.tcl
+	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(COMPARATOR_GDS)
 
-# Copy the LEF abstract over the committed one
-abstract: $(GDS)
+layout: $(GDS) $(COMPARATOR_GDS)
+
+# Guard-ring rule on the comparator's GDS
+check-guard-ring: $(COMPARATOR_GDS)
+	$(PYTHON_EXE) rules/guard_ring.py $(COMPARATOR_GDS)
+
+# Copy the LEF abstracts over the committed ones
+abstract: $(GDS) $(COMPARATOR_GDS)
 	mkdir -p lef
-	cp build/lef/brownout_divider.lef lef/
+	cp build/lef/brownout_divider.lef build/lef/brownout_comparator.lef lef/
 
-# Extracted netlist and the agreement check
+# Extracted netlists and the agreement check
+COMPARATOR_EXTRACTED := build/extracted/brownout_comparator.spice
+
 $(EXTRACTED): $(GDS) $(NETLIST)
 	signoff extract signoff/brownout.toml brownout_divider
 
-extract: $(EXTRACTED)
+$(COMPARATOR_EXTRACTED): $(COMPARATOR_GDS) $(COMPARATOR_NETLIST)
+	signoff extract signoff/brownout.toml brownout_comparator
+
+extract: $(EXTRACTED) $(COMPARATOR_EXTRACTED)
 
 check: $(EXTRACTED) $(SIZES)
 	$(TCLSH) tool/sizer.tcl check $(TARGET)
 
-# gm agreement of the preamplifier and the divider switches. It reads the sizes and tables
+# gm agreement of the comparator and the divider switches. It reads the sizes and tables
 # that were built and never remakes them, so that a patched engine is judged on the same sizes.
-check-gm: $(PREAMP_NETLIST) $(NETLIST)
+check-gm: $(COMPARATOR_NETLIST) $(NETLIST)
 	$(TCLSH) tool/sizer.tcl check-gm $(TARGET)
 
 test:

@@ -16,17 +16,17 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
      - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
-     - CI's stage times (``tests/run.sh``). The timing of one monitor run on the extracted netlist waits for the monitor bench (``unbuilt:brownout:top``).
+     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. The timing of one monitor run on the extracted netlist waits for the monitor bench (``unbuilt:brownout:top``).
    * - R2
      - Serious
      - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
      - The offset bench adds the sampled kT/C as a fixed-seed ``trrandom`` source of sigma ``sqrt(2kT/C) / k`` at the ``vtap`` input, with C and k from the sizes file. Every offset term is referred to ``vtap`` through ``k = C / (C + Cin)``.
-     - Fault ``flying_cap_10f`` against ``spec:offset_mc``, and the sizing note's hand figure against the bench at one sample. Not built yet (``unbuilt:brownout:comparator``).
+     - The offset bench (``xschem/bench_offset.sch`` with ``benches/control/offset.ctl``) on the extracted comparator, rows ``offset`` and ``offset_mc`` of ``signoff run signoff/brownout.toml``. The ``[[fault]]`` entry ``flying_cap_10f`` applies ``tests/faults/flying_cap_10f.patch``, which draws C1 and C2 at 10 fF, and ``spec:offset_mc`` must fail. The sizing note ``doc/brownout/comparator.md`` gives the four terms at 200 fF and at 10 fF and the hand figure of ``sqrt(2kT/C) / k`` at tt_85, and ``tests/test_comparator.tcl`` holds the tool's thermal term to the same hand figure.
    * - R3
      - Serious
      - A gm check over every transistor fails on a clean copy, because on switches are out of saturation, off switches carry almost no current and logic carries none. The tables held no gm column that a fault could swap.
      - gm and gm/ID are checked on DC-biased devices at an operating point with the clock held in phase 1, switches by on-resistance at their real drain-source voltage, and logic is listed as left out. gm is formed from gm/ID and ID at one line.
-     - ``make check-gm`` (stage ``check_gm`` of ``make test``), which compares gm and gm/ID of every preamplifier transistor at tt_85, ss_0 and ff_85 with the rail at 1.07 V and 1.2 V, and the on-resistance of every divider switch that is on, and lists the off switches as left out. The ``[[fault]]`` entry ``swap_gm_gmid`` in ``signoff/brownout.toml`` runs the same command on a copy with ``tests/faults/swap_gm_gmid.patch`` applied, and the check must fail. Its limit tests are in ``tests/test_gm.tcl``.
+     - ``make check-gm`` (stage ``check_gm`` of ``make test``), which runs the netlisted comparator with the clock held in phase 1 and the latch in reset, compares gm and gm/ID of every preamplifier transistor at tt_85, ss_0 and ff_85 with the rail at 1.07 V and 1.2 V, and the on-resistance of the comparator's switches and of every divider switch that is on, and lists the latch, the capacitors, the resistors and the off switches as left out. The ``[[fault]]`` entry ``swap_gm_gmid`` in ``signoff/brownout.toml`` runs the same command on a copy with ``tests/faults/swap_gm_gmid.patch`` applied, and the check must fail. Its limit tests are in ``tests/test_gm.tcl``.
    * - R4
      - Serious
      - Equation (9) of the power cloud system paper uses the load resistance. With current-sink loads the bench sees an infinite RL, 4.7 dB to 6 dB away from the equation, and a PMOS follower with its well on ``vin`` loses another 1.2 dB.
@@ -46,7 +46,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Minor
      - An NMOS switch passing 0.6 V at ``ss_0`` with a 1.07 V rail measures about 1.3 Mohm um, so a flying capacitor's plate cannot follow ``vtap`` within a phase.
      - Switches that pass ``vref`` or ``vtap`` are transmission gates.
-     - The on-resistance part of the agreement check and the offset and monitor benches at ``ss_0``. Not built yet (``unbuilt:brownout:comparator``).
+     - ``make check-gm``, which compares the on-resistance of every transmission gate at ``vref`` and of every auto-zero switch at its node with ngspice at tt_85, ss_0 and ff_85 and both rails, within 15 %, and the offset bench at every corner, ``ss_0`` included. The monitor bench is not built yet (``unbuilt:brownout:top``).
    * - R8
      - Minor
      - A symmetric SR latch on a rail ramped from 0 V resolves on stray asymmetry, so ``release_v`` can fall near 0.3 V.

@@ -1,7 +1,7 @@
 # Test harness
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl note.tcl views/xschem.tcl
+foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl comparator.tcl note.tcl views/xschem.tcl
         check/trip_code.tcl check/gm.tcl} {
     source [file join $root tool $file]
 }

@@ -72,6 +72,7 @@ done
 # Run the agreement check and the sign-off
 stage trip_code make check
 stage check_gm make check-gm
+stage guard_ring make check-guard-ring
 stage signoff_brownout signoff run signoff/brownout.toml
 stage signoff_ldo signoff run signoff/ldo.toml
 

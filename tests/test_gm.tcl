@@ -51,16 +51,16 @@ expect "no figure at all" {
 puts "gm check: netlist ports"
 set cases [file join $root tests cases]
 expect "missing netlist" {
-    gm_check::ports [file join $cases no_such_netlist.spice] brownout_preamp
+    gm_check::ports [file join $cases no_such_netlist.spice] brownout_comparator
 } "error: netlist not found*"
 expect "netlist of another cell" {
-    gm_check::ports [file join $cases gm_other_cell.spice] brownout_preamp
-} "error: *holds no subcircuit brownout_preamp"
-expect "inputs tied to their own drains" {
-    lmap port {vdd vss in1p in1n out1p out1n in2n out2p} {gm_check::tied $port}
-} {vdd 0 side1p side1n side1n side1p side2n side2n}
-expect "unknown port" {
-    gm_check::tied bias
-} "error: unknown preamplifier port 'bias'"
+    gm_check::ports [file join $cases gm_other_cell.spice] brownout_comparator
+} "error: *holds no subcircuit brownout_comparator"
+expect "comparator ports in the deck" {
+    lmap port {vdd vss vtap vref p1a pl} {gm_check::port_net $port}
+} {vdd 0 vtap vref p1a pl}
+expect "phase 2's gates closed, auto-zero held" {
+    gm_check::clock_levels 1.07 gates2
+} {p1 0 p1b 1.07 p1a 1.07 p2 1.07 p2b 0 pl 0}
 
 finish

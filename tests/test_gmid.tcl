@@ -44,7 +44,7 @@ puts "gmid: reading $path"
 expect "table reads back" {
     set table [gmid::load_table $path]
     list [dict get $table device] [dict get $table corner] [llength [dict get $table curves]]
-} {sg13_lv_nmos tt_27 189}
+} {sg13_lv_nmos tt_27 315}
 
 puts "gmid: lookups on and between grid points"
 expect "grid point equals the table row" {
@@ -74,7 +74,7 @@ expect "gm is gm/ID times the drain current, as ft times 2 pi cgg" {
 puts "gmid: every axis stops just outside its range"
 expect "l above 4u" {gmid::lookup $device tt_27 4.01e-6 0.6 0 vgs 0.6} "error: l = 4.01e-6 is outside the table range*"
 expect "vds below the lowest" {gmid::lookup $device tt_27 0.5e-6 0.02 0 vgs 0.6} "error: vds = 0.02 is outside the table range*"
-expect "vsb above 0.4" {gmid::lookup $device tt_27 0.5e-6 0.6 0.41 vgs 0.6} "error: vsb = 0.41 is outside the table range*"
+expect "vsb above 0.8" {gmid::lookup $device tt_27 0.5e-6 0.6 0.81 vgs 0.6} "error: vsb = 0.81 is outside the table range*"
 expect "vgs above 1.2" {gmid::lookup $device tt_27 0.5e-6 0.6 0 vgs 1.21} "error: vgs = 1.21 is outside the table range*"
 expect "gm/ID above the curve's highest" {
     set highest 0.0

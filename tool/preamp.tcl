@@ -11,6 +11,9 @@ namespace eval preamp {
     variable load_gmid 12.0
     variable bias_gmid 18.0
 
+    # Units of each input device, drawn common-centroid
+    variable input_units 2
+
     # Tail as a multiple of the bias diode, and load current as a share of half the tail
     variable tail_ratio 4
     variable load_ratio 0.75
@@ -38,6 +41,9 @@ namespace eval preamp {
     variable cap_grid 5.0e-15
     variable hottest 85.0
 
+    # Highest tail voltage of the operating-point search
+    variable tail_top 0.4
+
     # Iterations of the bias and width loop
     variable passes 8
 }
@@ -59,8 +65,8 @@ proc preamp::instances {sizes} {
     lappend list MB3 pmos [dict get $widths bias_p] $l_bias 1 pbias pbias vdd
     for {set stage 1} {$stage <= [dict get $sizes stages]} {incr stage} {
         lappend list MT$stage nmos [dict get $widths bias_n] $l_bias [dict get $sizes tail_ratio] tail$stage nbias vss
-        lappend list MI${stage}P nmos [dict get $widths input] $l_in 1 out${stage}n in${stage}p tail$stage
-        lappend list MI${stage}N nmos [dict get $widths input] $l_in 1 out${stage}p in${stage}n tail$stage
+        lappend list MI${stage}P nmos [dict get $widths input] $l_in [dict get $sizes input_units] out${stage}n in${stage}p tail$stage
+        lappend list MI${stage}N nmos [dict get $widths input] $l_in [dict get $sizes input_units] out${stage}p in${stage}n tail$stage
         lappend list ML${stage}P pmos [dict get $widths load] $l_load 1 out${stage}n pbias vdd
         lappend list ML${stage}N pmos [dict get $widths load] $l_load 1 out${stage}p pbias vdd
     }
@@ -143,7 +149,7 @@ proc preamp::mirror_error {sizes corner rail vnb vpb} {
 proc preamp::drain_error {sizes corner rail vpb vtail vd} {
     set load [drain pmos [dict get $sizes widths load] [dict get $sizes load_l] 1 $corner \
         [expr {$rail - $vpb}] [expr {$rail - $vd}] 0.0]
-    set input [drain nmos [dict get $sizes widths input] [dict get $sizes input_l] 1 $corner \
+    set input [drain nmos [dict get $sizes widths input] [dict get $sizes input_l] [dict get $sizes input_units] $corner \
         [expr {$vd - $vtail}] [expr {$vd - $vtail}] $vtail]
     return [expr {$load - $input}]
 }
@@ -158,7 +164,7 @@ proc preamp::stage_drain {sizes corner rail vpb vtail} {
 # Twice the input current less the tail current at one tail voltage
 proc preamp::tail_error {sizes corner rail vnb vpb vtail} {
     set vd [stage_drain $sizes $corner $rail $vpb $vtail]
-    set input [drain nmos [dict get $sizes widths input] [dict get $sizes input_l] 1 $corner \
+    set input [drain nmos [dict get $sizes widths input] [dict get $sizes input_l] [dict get $sizes input_units] $corner \
         [expr {$vd - $vtail}] [expr {$vd - $vtail}] $vtail]
     set tail [drain nmos [dict get $sizes widths bias_n] [dict get $sizes bias_l] [dict get $sizes tail_ratio] \
         $corner $vnb $vtail 0.0]
@@ -170,7 +176,7 @@ proc preamp::operate {sizes corner rail resistance} {
     set floor [vds_floor]
     set vnb [bisect [list preamp::bias_error $sizes $corner $rail $resistance] $floor [expr {min($rail, 1.2) - $floor}]]
     set vpb [bisect [list preamp::mirror_error $sizes $corner $rail $vnb] $floor [expr {$rail - $floor}]]
-    set vtail [bisect [list preamp::tail_error $sizes $corner $rail $vnb $vpb] $floor [lindex $gmid::bulks end]]
+    set vtail [bisect [list preamp::tail_error $sizes $corner $rail $vnb $vpb] $floor $preamp::tail_top]
     set vd [stage_drain $sizes $corner $rail $vpb $vtail]
 
     # Bias of every device, as magnitudes
@@ -340,6 +346,7 @@ proc preamp::size {target rundir} {
     variable input_gmid
     variable load_gmid
     variable bias_gmid
+    variable input_units
     variable tail_ratio
     variable load_ratio
     variable current_share
@@ -357,7 +364,7 @@ proc preamp::size {target rundir} {
     # Start from two stages, the budget's reference current and square devices
     set stages 2
     set reference [expr {$budget / (2.0 + $stages * $tail_ratio)}]
-    set sizes [dict create stages $stages tail_ratio $tail_ratio input_l $input_l load_l $load_l bias_l $bias_l \
+    set sizes [dict create stages $stages input_units $input_units tail_ratio $tail_ratio input_l $input_l load_l $load_l bias_l $bias_l \
         widths [dict create bias_n $bias_l bias_p $bias_l input $input_l load [expr {$bias_l * 2.0 * $load_ratio}]]]
     set resistor [segments $fits ff_85 [expr {($rail - 0.25) / $reference}]]
 
@@ -380,7 +387,8 @@ proc preamp::size {target rundir} {
         set nodes [dict get $point nodes]
         set bias_n [diode_width nmos $bias_l ss_0 [dict get $devices MB1 id] $bias_gmid 0.0]
         set bias_p [diode_width pmos $bias_l ss_0 [dict get $devices MB2 id] $load_gmid 0.0]
-        set input [diode_width nmos $input_l ss_0 [dict get $devices MI1P id] $input_gmid [dict get $nodes tail]]
+        set input [expr {[diode_width nmos $input_l ss_0 [dict get $devices MI1P id] $input_gmid [dict get $nodes tail]] \
+            / $input_units}]
         set load [expr {$bias_p * $tail_ratio / 2.0 * $load_ratio}]
         set requested [dict create bias_n $bias_n bias_p $bias_p input $input load $load]
         dict set sizes widths [dict map {name width} $requested {snap $width}]
@@ -404,7 +412,6 @@ proc preamp::size {target rundir} {
     # Size the flying capacitors at the input capacitance of the sizing point
     set cin [dict get $prediction ss_0 $rail_low cin]
     set flying [flying $target $cin]
-    dict set sizes flying_c [dict get $flying c]
 
     # Gain needed for the latch term, and the gain of one stage alone
     set needed [expr {3.0 * $latch_sigma / ([dict get $shares latch] * $offset)}]

@@ -2,7 +2,7 @@
 # Sizing tool
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl note.tcl views/xschem.tcl
+foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl comparator.tcl note.tcl views/xschem.tcl
         check/trip_code.tcl check/gm.tcl} {
     source [file join $root tool $file]
 }
@@ -113,33 +113,41 @@ proc main {arguments} {
             set rundir [file join $root build runs size]
             set result [divider::size $target $rundir]
             set preamp [preamp::size $target $rundir]
+            set comparator [comparator::size $target $preamp $rundir]
             puts "size: checking the tables and the stage gain against ngspice"
             set checks [dict create \
                 ops [list [gmid::compare_op $rundir 10e-6 2] [gmid::compare_op $rundir 10e-6 1] [gmid::compare_op $rundir 1e-6 1]] \
                 weak [gmid::weak_inversion] gain [preamp::gain_check $preamp $rundir]]
-            note::sizes_file [file join $build sizes.tcl] $target $result $preamp
+            note::sizes_file [file join $build sizes.tcl] $target $result $preamp $comparator
             note::prediction_file [file join $build prediction.tcl] $result
             note::preamp_file [file join $build preamp.tcl] $preamp
             note::divider [file join [dict get $options out] doc $block divider.md] $target $result
-            note::comparator [file join [dict get $options out] doc $block comparator.md] $target $preamp $checks
+            note::comparator [file join [dict get $options out] doc $block comparator.md] $target $preamp $checks $comparator
             puts "size: wrote [file join $build sizes.tcl], the divider note and the comparator note"
         }
         views {
             set options [options $rest [list out $root]]
             set sizes [read_sizes $block]
             xschem::divider [file join [dict get $options out] xschem] $sizes
-            xschem::preamp [file join [dict get $options out] xschem] [dict get $sizes preamp]
+            set folder [file join [dict get $options out] xschem]
+            set preamp_pins [xschem::preamp $folder [dict get $sizes preamp]]
+            set latch_pins [xschem::latch $folder [dict get $sizes comparator]]
+            xschem::comparator $folder $sizes $preamp_pins $latch_pins
+            set channel [open [file join $root benches control offset.ctl] r]
+            set control [read $channel]
+            close $channel
+            xschem::offset_bench $folder $sizes $control
             puts "views: wrote [file join [dict get $options out] xschem]"
         }
         check-gm {
-            set options [options $rest [list preamp [file join $root build netlist brownout_preamp.spice] \
+            set options [options $rest [list comparator [file join $root build netlist brownout_comparator.spice] \
                 divider [file join $root build netlist brownout_divider.spice]]]
             set path [file join $build preamp.tcl]
             if {![file readable $path]} {
                 return -code error "$path not found; run 'tclsh tool/sizer.tcl size' first"
             }
             source $path
-            set failed [gm_check::run $target [read_sizes $block] $preamp_fits [dict get $options preamp] \
+            set failed [gm_check::run $target [read_sizes $block] $preamp_fits [dict get $options comparator] \
                 [dict get $options divider] [file join $root build runs check gm]]
             if {$failed} {
                 exit 1

@@ -25,31 +25,64 @@ proc gm_check::ports {netlist cell} {
     return [string trim $ports]
 }
 
-# Net of each preamplifier port with every input tied to its own side's output
-proc gm_check::tied {port} {
-    switch -regexp -matchvar match -- $port {
-        {^vdd$} {return vdd}
-        {^vss$} {return 0}
-        {^in([0-9]+)p$} - {^out([0-9]+)n$} {return side[lindex $match 1]p}
-        {^in([0-9]+)n$} - {^out([0-9]+)p$} {return side[lindex $match 1]n}
+# Clock levels of the comparator: phase 1 with the latch in reset, or phase 2's gates closed
+# as well, with p1a still high so that the auto-zero loops hold the preamplifier's inputs.
+proc gm_check::clock_levels {rail state} {
+    switch -- $state {
+        phase1 {
+            return [dict create p1 $rail p1b 0 p1a $rail p2 0 p2b $rail pl 0]
+        }
+        gates2 {
+            return [dict create p1 0 p1b $rail p1a $rail p2 $rail p2b 0 pl 0]
+        }
     }
-    return -code error "unknown preamplifier port '$port'"
+    return -code error "unknown clock state '$state'"
 }
 
-# Operating-point deck of the preamplifier
-proc gm_check::preamp_deck {corner rail netlist sizes} {
-    set nets {}
-    foreach port [ports $netlist brownout_preamp] {
-        lappend nets [tied $port]
+# Net of each comparator port in the operating-point deck
+proc gm_check::port_net {port} {
+    switch -- $port {
+        vss {return 0}
+        vdd - vtap - vref - outp - outn - p1 - p1b - p1a - p2 - p2b - pl {return $port}
     }
-    set lines [list "* gm agreement, brownout_preamp, $corner, $rail V" [corners::header $corner]]
-    lappend lines ".include $netlist" "Vdd vdd 0 $rail" "Xpreamp $nets brownout_preamp"
-    lappend lines ".control" "set num_threads=1" "op"
-    foreach {name type width length multiplier drain gate source} [preamp::instances $sizes] {
-        set device "@n.xpreamp.x[string tolower $name].n[preamp::model $type]"
+    return -code error "unknown comparator port '$port'"
+}
+
+# Operating-point deck of the comparator, in phase 1 and then with phase 2's gates closed
+proc gm_check::comparator_deck {corner rail netlist sizes vref} {
+    set nets [lmap port [ports $netlist brownout_comparator] {port_net $port}]
+    set lines [list "* gm agreement, brownout_comparator, $corner, $rail V" [corners::header $corner]]
+    lappend lines ".include $netlist" "Vdd vdd 0 $rail" "Vref vref 0 $vref" "Vtap vtap 0 $vref"
+    dict for {clock level} [clock_levels $rail phase1] {
+        lappend lines "V$clock $clock 0 $level"
+    }
+    lappend lines "Xcomp $nets brownout_comparator" ".control" "set num_threads=1" "op"
+
+    # Print the preamplifier's devices and the switches that phase 1 closes
+    foreach {name type width length multiplier drain gate source} [preamp::instances [dict get $sizes preamp]] {
+        set device "@n.xcomp.x1.x[string tolower $name].n[preamp::model $type]"
         set tag [string tolower $name]
         lappend lines "let gm_$tag = $device\[gm\]" "print gm_$tag"
         lappend lines "let id_$tag = abs($device\[ids\])" "print id_$tag"
+    }
+    foreach {name type role drain gate source} [comparator::switches] {
+        set tag [string tolower $name]
+        lappend lines "let gds_$tag = @n.xcomp.x$tag.n[preamp::model $type]\[gds\]" "print gds_$tag"
+        if {$role eq "zero"} {
+            lappend lines "let node_$tag = v(xcomp.$source)" "print node_$tag"
+        }
+    }
+
+    # Close phase 2's gates and print them again
+    dict for {clock level} [clock_levels $rail gates2] {
+        lappend lines "alter v$clock dc=$level"
+    }
+    lappend lines "op"
+    foreach {name type role drain gate source} [comparator::switches] {
+        if {$role eq "gate" && [string match MB* $name]} {
+            set tag [string tolower $name]
+            lappend lines "let gds2_$tag = @n.xcomp.x$tag.n[preamp::model $type]\[gds\]" "print gds2_$tag"
+        }
     }
     lappend lines ".endc" ".end"
     return [join $lines "\n"]
@@ -104,13 +137,7 @@ proc gm_check::switches {divider} {
 
 # On-resistance from the tables at a drain-source voltage near zero
 proc gm_check::ron {corner width length vgs vsb} {
-    lassign $gmid::drains v1 v2
-    set i1 [dict get [gmid::lookup sg13_lv_nmos $corner $length $v1 $vsb vgs $vgs] id_w]
-    set i2 [dict get [gmid::lookup sg13_lv_nmos $corner $length $v2 $vsb vgs $vgs] id_w]
-
-    # Fit id = g0 vds - a vds^2 through the two lowest points, and take 1 / g0
-    set g0 [expr {($i1 * $v2 * $v2 - $i2 * $v1 * $v1) / ($v1 * $v2 * ($v2 - $v1))}]
-    return [expr {1.0 / ($g0 * $width)}]
+    return [expr {1.0 / ([gmid::conductance sg13_lv_nmos $corner $length $vgs $vsb] * $width)}]
 }
 
 # Rows of predicted against simulated figures; return the worst and the verdict
@@ -173,25 +200,27 @@ proc gm_check::figure {figures name folder} {
     return [dict get $figures $name]
 }
 
-# Run the check on the netlisted preamplifier and divider
-proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
+# Run the check on the netlisted comparator and divider
+proc gm_check::run {target sizes fits comparator_netlist divider_netlist rundir} {
     variable corners
     variable settings
     set rail [dict get $target rail]
     set rail_low [dict get $target rail_low]
+    set vref [dict get $target vref]
     set preamp_sizes [dict get $sizes preamp]
+    set comparator [dict get $sizes comparator]
     set divider [dict get $sizes divider]
 
     # Simulate every corner and rail
-    set preamp_folders {}
+    set comparator_folders {}
     set divider_folders {}
     set points {}
     foreach corner $corners {
         foreach level [list $rail_low $rail] {
             set tag ${corner}_[string map {. p} $level]
-            set folder [file join $rundir preamp $tag]
-            spice::prepare $folder [preamp_deck $corner $level $preamp_netlist $preamp_sizes]
-            lappend preamp_folders $folder
+            set folder [file join $rundir comparator $tag]
+            spice::prepare $folder [comparator_deck $corner $level $comparator_netlist $sizes $vref]
+            lappend comparator_folders $folder
             set folder [file join $rundir divider $tag]
             spice::prepare $folder [divider_deck $corner $level $divider_netlist $divider]
             lappend divider_folders $folder
@@ -199,25 +228,48 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
         }
     }
     puts "check-gm: [expr {[llength $points] / 2}] operating points of each cell on [spice::jobs] cores"
-    set preamp_results [spice::run $preamp_folders {gm_* id_*}]
+    set comparator_results [spice::run $comparator_folders {gm_* id_* gds_* gds2_* node_*}]
     set divider_results [spice::run $divider_folders {vs_* ron_*}]
 
-    # Compare the transistors of the preamplifier
     set rows {}
-    foreach {corner level} $points preamp_figures $preamp_results preamp_folder $preamp_folders \
+    foreach {corner level} $points figures $comparator_results folder $comparator_folders \
             divider_figures $divider_results divider_folder $divider_folders {
+
+        # Compare the transistors of the preamplifier
         set resistance [preamp::resistance $fits $corner [dict get $preamp_sizes resistor]]
         set predicted [preamp::operate $preamp_sizes $corner $level $resistance]
         foreach {name type width length multiplier drain gate source} [preamp::instances $preamp_sizes] {
             set tag [string tolower $name]
             set device [dict get $predicted devices $name]
-            set gm [figure $preamp_figures gm_$tag $preamp_folder]
-            set id [figure $preamp_figures id_$tag $preamp_folder]
+            set gm [figure $figures gm_$tag $folder]
+            set id [figure $figures id_$tag $folder]
             lappend rows [list $name $corner $level gm [dict get $device gm] $gm]
             lappend rows [list $name $corner $level gm/ID [dict get $device gm_id] [expr {$id > 0 ? $gm / $id : "none"}]]
         }
 
-        # Compare each switch that is on by its on-resistance
+        # Compare the transmission gates at vref and the auto-zero switches at their node
+        set gate_w [dict get $comparator gate_w]
+        set gate_ron [expr {1.0 / ($gate_w * [comparator::gate_conductance $corner $level $vref $gate_w])}]
+        foreach pair {ma1 ma2 mb1 mb2} {
+            set prefix [expr {[string match mb* $pair] ? "gds2" : "gds"}]
+            set conductance [expr {[figure $figures ${prefix}_${pair}n $folder] + [figure $figures ${prefix}_${pair}p $folder]}]
+            lappend rows [list "[string toupper $pair] (gate)" $corner $level ron $gate_ron \
+                [expr {$conductance > 0 ? 1.0 / $conductance : "none"}]]
+        }
+        foreach {name type role drain gate source} [comparator::switches] {
+            if {$role ne "zero"} {
+                continue
+            }
+            set tag [string tolower $name]
+            set node [figure $figures node_$tag $folder]
+            set gds [figure $figures gds_$tag $folder]
+            set zero_w [dict get $comparator zero_w]
+            lappend rows [list $name $corner $level ron \
+                [expr {1.0 / ($zero_w * [comparator::zero_conductance $corner $level $node $zero_w])}] \
+                [expr {$gds > 0 ? 1.0 / $gds : "none"}]]
+        }
+
+        # Compare each divider switch that is on by its on-resistance
         foreach {setting state} $settings {
             foreach {name gate drain source} [switches $divider] {
                 if {![on $gate $state]} {
@@ -243,6 +295,9 @@ proc gm_check::run {target sizes fits preamp_netlist divider_netlist rundir} {
         }
     }
     lappend left_out "RB1 to RB[dict get $preamp_sizes resistor segments]" "resistors, which have no gm"
+    lappend left_out "latch [join [lmap {name type role drain gate source} [comparator::latch_instances] {set name}] {, }]" \
+        "logic, held in reset with no DC current"
+    lappend left_out "C1, C2, CC1, CC2" "capacitors, which have no gm"
 
     set verdict [judge $rows]
     report $verdict $left_out

@@ -5,22 +5,11 @@ drc off
 units internal
 snap internal
 
-# Read sizes
-set sizes_path build/brownout/sizes.tcl
-if {[info exists ::env(SIZES)] && $::env(SIZES) ne ""} {
-    set sizes_path $::env(SIZES)
-}
-if {![file readable $sizes_path]} {
-    puts stderr "brownout_divider: cannot read sizes file $sizes_path"
-    exit 1
-}
-source $sizes_path
-set divider [dict get $sizes divider]
-puts "brownout_divider: sizes from $sizes_path"
+source tool/layout/common.tcl
 
-proc micron_text {metres} {
-    return [format %.3f [expr {$metres * 1e6}]]
-}
+# Read sizes
+read_sizes brownout_divider
+set divider [dict get $sizes divider]
 
 set unit_w_um [micron_text [dict get $divider unit_w]]
 set unit_l_um [micron_text [dict get $divider unit_l]]
@@ -65,43 +54,6 @@ lappend tap_gates hyst
 
 file mkdir build/mag build/gds build/lef
 
-proc save_view {name} {
-    cellname filepath $name build/mag
-    save
-}
-
-# Read one layer's rectangles from a saved view, in internal units
-# Magic writes a view in lambda (two internal units) unless a magscale line
-# says otherwise, and drops that line whenever every coordinate allows it.
-proc mag_rects {name layer} {
-    set rects {}
-    set current ""
-    set scale 2.0
-    set handle [open build/mag/$name.mag]
-    foreach line [split [read $handle] \n] {
-        if {[lindex $line 0] eq "magscale"} {
-            set scale [expr {2.0 * [lindex $line 1] / [lindex $line 2]}]
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> current]} {
-            continue
-        }
-        if {$current eq $layer && [lindex $line 0] eq "rect"} {
-            lappend rects [lmap value [lrange $line 1 4] {
-                expr {int(round($value * $scale))}
-            }]
-        }
-    }
-    close $handle
-    return $rects
-}
-
-proc cell_box {} {
-    select top cell
-    set values [box values]
-    select clear
-    return $values
-}
-
 # Draw the resistor unit
 set unit_cell brownout_divider_unit
 load $unit_cell
@@ -135,40 +87,6 @@ set switch_box [cell_box]
 set strips [lsort -integer -index 0 [mag_rects $switch_cell ndiffc]]
 set gate_pads [lsort -integer -index 0 [mag_rects $switch_cell polycont]]
 puts "brownout_divider: switch cell $switch_box, [llength $strips] strips"
-
-# Shape lists, painted at the end with the cell's lower-left at the origin
-set shapes {}
-set instances {}
-set ports {}
-
-proc add_rect {layer x1 y1 x2 y2} {
-    global shapes
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    lappend shapes [list $layer $x1 $y1 $x2 $y2]
-}
-
-proc add_via1 {x y} {
-    add_rect m1 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    add_rect m2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    add_rect via1 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-}
-
-proc add_via2 {x y} {
-    add_rect m2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    add_rect m3 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    add_rect via2 [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-}
-
-proc add_instance {cell name x y} {
-    global instances
-    lappend instances [list $cell $name $x $y]
-}
-
-proc add_port {name layer x1 y1 x2 y2 class use} {
-    global ports
-    lappend ports [list $name $layer $x1 $y1 $x2 $y2 $class $use]
-}
 
 # Array pitch
 # Keep the units 0.3 um apart so that pSD, SalBlock and EXTBlock merge
@@ -813,54 +731,13 @@ set dy [expr {-$bottom}]
 
 # Paint the top cell
 set top_cell brownout_divider
-load $top_cell
-foreach instance $instances {
-    lassign $instance cell name x y
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [expr {$x + $dx}] [expr {$y + $dy}]
-    identify $name
-}
-select clear
-foreach layer {m1 m2 m3 psd psc via1 via2} {
-    foreach shape $shapes {
-        lassign $shape shape_layer x1 y1 x2 y2
-        if {$shape_layer ne $layer} continue
-        box values [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-        paint $layer
-    }
-}
+paint_cell $top_cell $dx $dy
 
 # Label the ports
 set port_order {vdd vss vtap}
 foreach gate $tap_gates {lappend port_order $gate}
-foreach port $ports {
-    lassign $port name layer x1 y1 x2 y2 class use
-    box values [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
-    label $name c $layer
-    select area label
-    port make [expr {[lsearch $port_order $name] + 1}]
-    port class $class
-    port use $use
-    select clear
-}
-
-set width [expr {$right - $left}]
-set height [expr {$top - $bottom}]
-property FIXED_BBOX "0 0 $width $height"
-box values 0 0 $width $height
-puts "brownout_divider: cell [format %.3f [expr {$width / 200.0}]] x [format %.3f [expr {$height / 200.0}]] um"
+label_ports $port_order $dx $dy
 
 # Write the views
-save_view $top_cell
-gds write build/gds/brownout_divider.gds
-lef write build/lef/brownout_divider.lef -hide
-
-# Name the generator on the LEF's first line
-set channel [open build/lef/brownout_divider.lef r]
-set abstract [read $channel]
-close $channel
-set channel [open build/lef/brownout_divider.lef w]
-puts -nonewline $channel "# Generated by tool/layout/brownout_divider.tcl with Magic's lef write; do not edit\n$abstract"
-close $channel
-puts "brownout_divider: wrote build/mag, build/gds/brownout_divider.gds, build/lef/brownout_divider.lef"
+write_views $top_cell tool/layout/brownout_divider.tcl [expr {$right - $left}] [expr {$top - $bottom}]
 quit -noprompt

@@ -7,12 +7,12 @@ namespace eval gmid {
     variable width 5e-6
     variable lengths {0.13e-6 0.18e-6 0.26e-6 0.5e-6 1e-6 2e-6 4e-6}
     variable drains {0.025 0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2}
-    variable bulks {0 0.2 0.4}
+    variable bulks {0 0.2 0.4 0.6 0.8}
     variable gate_top 1.2
     variable gate_points 121
 
     # PMOS bulk rail, high enough to keep every node at or above ground
-    variable pmos_rail 1.6
+    variable pmos_rail 2.0
 
     variable quantities {ids gm gds cgg cgsol cgdol cgd vth}
     variable columns {l vds vsb vgs id_w gm_id gm_gds ft cgg_w vth cgd_w}
@@ -21,6 +21,25 @@ namespace eval gmid {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable folder [file normalize [file join [file dirname [info script]] .. .. build tables]]
     variable cache [dict create]
+
+    # Switch tables: narrower fingers at the shortest lengths and the lowest drain voltages,
+    # because the kit's narrow-width effects move a switch's on-resistance by tens of percent
+    variable switch_widths {0.15e-6 0.3e-6 0.5e-6 1e-6 2e-6}
+    variable switch_lengths {0.13e-6 0.18e-6}
+    variable switch_drains {0.025 0.05}
+}
+
+# Grid of the main table, or of the switch table of one width
+proc gmid::grid {{switch_width ""}} {
+    variable width
+    variable lengths
+    variable drains
+    variable switch_lengths
+    variable switch_drains
+    if {$switch_width eq ""} {
+        return [dict create width $width lengths $lengths drains $drains]
+    }
+    return [dict create width $switch_width lengths $switch_lengths drains $switch_drains]
 }
 
 # Gate voltages of the sweep
@@ -39,12 +58,39 @@ proc gmid::gm {row id} {
     return [expr {[dict get $row gm_id] * $id}]
 }
 
+# Channel conductance per width at a drain-source voltage near zero, of a finger as wide as
+# the main table's or, given its width, of a switch between the switch tables' widths
+proc gmid::conductance {device corner l vgs vsb {finger ""}} {
+    variable width
+    variable switch_widths
+    if {$finger eq "" || $finger >= $width} {
+        return [fitted_conductance $device $corner $l $vgs $vsb ""]
+    }
+
+    # Interpolate linearly in width between the neighbouring tables
+    set widths [concat $switch_widths $width]
+    lassign [bracket width $widths $finger] i t
+    set low [lindex $widths $i]
+    set high [lindex $widths [expr {$i + 1}]]
+    set g_low [fitted_conductance $device $corner $l $vgs $vsb $low]
+    set g_high [fitted_conductance $device $corner $l $vgs $vsb [expr {$high < $width ? $high : ""}]]
+    return [expr {(1.0 - $t) * $g_low + $t * $g_high}]
+}
+
+# Conductance per width of one table, fitting id = g0 vds - a vds^2 through its two lowest drain voltages
+proc gmid::fitted_conductance {device corner l vgs vsb switch_width} {
+    lassign [dict get [grid $switch_width] drains] v1 v2
+    set i1 [dict get [lookup $device $corner $l $v1 $vsb vgs $vgs $switch_width] id_w]
+    set i2 [dict get [lookup $device $corner $l $v2 $vsb vgs $vgs $switch_width] id_w]
+    return [expr {($i1 * $v2 * $v2 - $i2 * $v1 * $v1) / ($v1 * $v2 * ($v2 - $v1))}]
+}
+
 # Saved vectors of one device, one list per instance
-proc gmid::vectors {device} {
-    variable lengths
-    variable drains
+proc gmid::vectors {device {switch_width ""}} {
     variable bulks
     variable quantities
+    set grid [grid $switch_width]
+    dict with grid {}
     set count [expr {[llength $lengths] * [llength $drains] * [llength $bulks]}]
     set vectors {}
     for {set i 0} {$i < $count} {incr i} {
@@ -54,20 +100,22 @@ proc gmid::vectors {device} {
 }
 
 # Table path of a device and corner
-proc gmid::path {device corner} {
+proc gmid::path {device corner {switch_width ""}} {
     variable folder
-    return [file join $folder $device $corner.tbl]
+    if {$switch_width eq ""} {
+        return [file join $folder $device $corner.tbl]
+    }
+    return [file join $folder $device [format "%s_w%g.tbl" $corner [expr {$switch_width * 1e6}]]]
 }
 
 # Sweep deck of every L, VDS and VSB instance of one device
-proc gmid::deck {device corner} {
-    variable width
-    variable lengths
-    variable drains
+proc gmid::deck {device corner {switch_width ""}} {
     variable bulks
     variable gate_top
     variable gate_points
     variable pmos_rail
+    set grid [grid $switch_width]
+    dict with grid {}
 
     set nmos [expr {$device eq "sg13_lv_nmos"}]
     set lines [list "* gm/ID table, $device, $corner" [corners::header $corner] "Vsweep sweep 0 0"]
@@ -106,7 +154,7 @@ proc gmid::deck {device corner} {
 
     # Save a few vectors per line, because ngspice refuses a long save command
     set step [format %g [expr {$gate_top / ($gate_points - 1)}]]
-    set vectors [vectors $device]
+    set vectors [vectors $device $switch_width]
     lappend lines ".control" "set num_threads=1"
     foreach names $vectors {
         lappend lines "save [join $names]"
@@ -117,9 +165,9 @@ proc gmid::deck {device corner} {
 }
 
 # Read the wrdata file of a run into table rows
-proc gmid::collect {folder device} {
-    variable width
+proc gmid::collect {folder device {switch_width ""}} {
     variable quantities
+    set width [dict get [grid $switch_width] width]
 
     set deck [file join $folder deck.sp]
     set path [file join $folder table.dat]
@@ -134,7 +182,7 @@ proc gmid::collect {folder device} {
     set data [lrange $lines 1 end]
 
     # Check the header, the row count and the characters of the numbers
-    set names [concat {*}[vectors $device]]
+    set names [concat {*}[vectors $device $switch_width]]
     set count [expr {[llength $names] / [llength $quantities]}]
     set expected [expr {1 + [llength $names]}]
     if {[lrange $header 1 end] ne $names} {
@@ -185,12 +233,11 @@ proc gmid::collect {folder device} {
 }
 
 # Write one table file
-proc gmid::write_table {path device corner curves} {
-    variable width
-    variable lengths
-    variable drains
+proc gmid::write_table {path device corner curves {switch_width ""}} {
     variable bulks
     variable columns
+    set grid [grid $switch_width]
+    dict with grid {}
 
     set gates [gates]
     set lines [list "gmid-table 1" "device $device" "corner $corner" "width [format %g $width]"]
@@ -223,15 +270,21 @@ proc gmid::write_table {path device corner curves} {
 # Build every table, as many runs at once as spice::jobs allows
 proc gmid::build {rundir} {
     variable devices
+    variable switch_widths
     set start [clock milliseconds]
 
+    # One run for each device and corner, and one for each switch width, the long runs first
+    # so that each batch holds runs of one length
     set runs {}
-    foreach corner [corners::table_names] {
-        foreach device $devices {
-            set folder [file join $rundir $device $corner]
-            spice::prepare $folder [deck $device $corner]
-            file delete -force [file join $folder table.dat]
-            lappend runs [list $device $corner $folder]
+    foreach switch_width [concat [list ""] $switch_widths] {
+        foreach corner [corners::table_names] {
+            foreach device $devices {
+                set name [expr {$switch_width eq "" ? $corner : [format "%s_w%g" $corner [expr {$switch_width * 1e6}]]}]
+                set folder [file join $rundir $device $name]
+                spice::prepare $folder [deck $device $corner $switch_width]
+                file delete -force [file join $folder table.dat]
+                lappend runs [list $device $corner $switch_width $folder]
+            }
         }
     }
 
@@ -241,12 +294,14 @@ proc gmid::build {rundir} {
     set done 0
     for {set first 0} {$first < $total} {incr first $jobs} {
         set batch [lrange $runs $first [expr {$first + $jobs - 1}]]
-        spice::run [lmap run $batch {lindex $run 2}] {}
+        spice::run [lmap run $batch {lindex $run 3}] {}
         foreach run $batch {
-            lassign $run device corner folder
-            write_table [path $device $corner] $device $corner [collect $folder $device]
+            lassign $run device corner switch_width folder
+            write_table [path $device $corner $switch_width] $device $corner \
+                [collect $folder $device $switch_width] $switch_width
             incr done
-            puts "tables: $device $corner, $done of $total runs done"
+            puts "tables: $device $corner [expr {$switch_width eq "" ? "" : [format "w %g um" [expr {$switch_width * 1e6}]]}],\
+                $done of $total runs done"
         }
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -353,7 +408,7 @@ proc gmid::load_table {path} {
 }
 
 # Table of a device and corner, read once per process
-proc gmid::table {device corner} {
+proc gmid::table {device corner {switch_width ""}} {
     variable devices
     variable cache
     if {$device ni $devices} {
@@ -362,7 +417,7 @@ proc gmid::table {device corner} {
     if {$corner ni [corners::table_names]} {
         return -code error "unknown corner '$corner' (known: [join [corners::table_names] {, }])"
     }
-    set path [path $device $corner]
+    set path [path $device $corner $switch_width]
     if {![dict exists $cache $path]} {
         set table [load_table $path]
         if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
@@ -439,13 +494,13 @@ proc gmid::blend {first second t} {
 }
 
 # Row at a bias, by gate voltage or by gm/ID
-proc gmid::lookup {device corner l vds vsb by value} {
+proc gmid::lookup {device corner l vds vsb by value {switch_width ""}} {
     variable values
     variable number
     if {$by ni {vgs gmid}} {
         return -code error "lookup by '$by', expected vgs or gmid"
     }
-    set table [table $device $corner]
+    set table [table $device $corner $switch_width]
     set nvds [llength [dict get $table vds]]
     set nvsb [llength [dict get $table vsb]]
     set brackets [list [bracket l [dict get $table l] $l] [bracket vds [dict get $table vds] $vds] \

@@ -66,6 +66,22 @@ proc xschem::symbol {path name left right top bottom} {
     lappend lines [format "T \{@symname\} -%s %s 0 0 0.25 0.25 \{\}" [expr {$width - 5}] [expr {$half + 5}]]
     lappend lines [format "T \{@name\} -%s %s 0 0 0.25 0.25 \{\}" [expr {$width - 5}] [expr {-$half - 20}]]
     write $path $lines
+    set pins [dict create]
+    foreach {pin x y direction} $order {
+        dict set pins $pin [list $x $y]
+    }
+    variable symbols
+    dict set symbols $name $pins
+    return $pins
+}
+
+# Pin positions of a symbol written in this run
+proc xschem::symbol_pins {name} {
+    variable symbols
+    if {![info exists symbols] || ![dict exists $symbols $name]} {
+        return -code error "symbol $name has not been written"
+    }
+    return [dict get $symbols $name]
 }
 
 # Schematic and symbol of the divider
@@ -159,7 +175,7 @@ proc xschem::preamp {folder sizes} {
 
     set lines [header]
     lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
-    set label 0
+    variable label 0
 
     # Draw the bias resistor as segments in series from vdd down to nbias
     set i 0
@@ -179,20 +195,7 @@ proc xschem::preamp {folder sizes} {
     set index 0
     foreach {name type width length multiplier drain gate source} [preamp::instances $sizes] {
         set y [expr {($index % 3) * 160}]
-        set ng [preamp::fingers $width]
-        set mos_w [format %.4g [expr {$width * 1e6}]]u
-        set mos_l [format %.4g [expr {$length * 1e6}]]u
-        set model [preamp::model $type]
-        lappend lines "C \{sg13g2_pr/$model.sym\} $x $y 0 0 \{name=$name\nl=$mos_l\nw=$mos_w\nng=$ng\nm=$multiplier\nmodel=$model\nspiceprefix=X\n\}"
-        if {$type eq "nmos"} {
-            set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 vss]
-        } else {
-            set pins [list 20 -30 $source -20 0 $gate 20 30 $drain 20 0 vdd]
-        }
-        foreach {dx dy net} $pins {
-            incr label
-            lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] [expr {$y + $dy}] 0 [expr {$dx < 0 ? 0 : 1}] \{name=l$label sig_type=std_logic lab=$net\}"
-        }
+        lappend lines {*}[mos $x $y $name $type $width $length $multiplier $drain $gate $source [preamp::fingers $width]]
         incr index
         if {$index % 3 == 0} {
             incr x 200
@@ -210,5 +213,188 @@ proc xschem::preamp {folder sizes} {
         incr y 40
     }
     write [file join $folder brownout_preamp.sch] $lines
-    symbol [file join $folder brownout_preamp.sym] brownout_preamp $inputs $outputs {vdd} {vss}
+    return [symbol [file join $folder brownout_preamp.sym] brownout_preamp $inputs $outputs {vdd} {vss}]
+}
+
+# Label each pin of a placed element with its net
+proc xschem::pins {x y pins} {
+    variable label
+    set lines {}
+    foreach {dx dy net} $pins {
+        incr label
+        lappend lines "C \{lab_pin.sym\} [expr {$x + $dx}] [expr {$y + $dy}] 0 [expr {$dx < 0 ? 0 : 1}] \{name=l$label sig_type=std_logic lab=$net\}"
+    }
+    return $lines
+}
+
+# MOS element and its labelled pins
+proc xschem::mos {x y name type width length multiplier drain gate source {fingers 1}} {
+    set model [preamp::model $type]
+    set line "C \{sg13g2_pr/$model.sym\} $x $y 0 0 \{name=$name\nl=[format %.4g [expr {$length * 1e6}]]u\nw=[format %.4g [expr {$width * 1e6}]]u\nng=$fingers\nm=$multiplier\nmodel=$model\nspiceprefix=X\n\}"
+    if {$type eq "nmos"} {
+        set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 vss]
+    } else {
+        set pins [list 20 -30 $source -20 0 $gate 20 30 $drain 20 0 vdd]
+    }
+    return [concat [list $line] [pins $x $y $pins]]
+}
+
+# Port pins of a cell in a column
+proc xschem::port_pins {x ports inputs outputs} {
+    set lines {}
+    set y 0
+    set index 0
+    foreach port $ports {
+        incr index
+        set kind [expr {$port in $inputs ? "ipin" : ($port in $outputs ? "opin" : "iopin")}]
+        lappend lines "C \{$kind.sym\} $x $y 0 0 \{name=p$index lab=$port\}"
+        incr y 40
+    }
+    return $lines
+}
+
+# Schematic and symbol of the latch
+proc xschem::latch {folder sizes} {
+    variable label 0
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    # Draw the devices in rows of four
+    set index 0
+    foreach {name type role drain gate source} [comparator::latch_instances] {
+        lassign [dict get $sizes latch $role] width length
+        set x [expr {($index % 4) * 200}]
+        set y [expr {($index / 4) * 160}]
+        lappend lines {*}[mos $x $y $name $type $width $length 1 $drain $gate $source]
+        incr index
+    }
+
+    set ports [comparator::latch_ports]
+    lappend lines {*}[port_pins 1000 $ports {inp inn clk} {outp outn}]
+    write [file join $folder brownout_latch.sch] $lines
+    return [symbol [file join $folder brownout_latch.sym] brownout_latch {inp inn clk} {outp outn} {vdd} {vss}]
+}
+
+# Schematic and symbol of the comparator
+proc xschem::comparator {folder sizes preamp_pins latch_pins} {
+    variable label 0
+    set comparator [dict get $sizes comparator]
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    # Place the preamplifier and the latch
+    set x 0
+    foreach {instance cell nets} [comparator::cells] pins [list $preamp_pins $latch_pins] {
+        lappend lines "C \{$cell.sym\} $x 0 0 0 \{name=$instance\}"
+        set labelled {}
+        foreach port [comparator::port_map_ports $cell] net $nets {
+            lassign [dict get $pins $port] dx dy
+            lappend labelled $dx $dy $net
+        }
+        lappend lines {*}[pins $x 0 $labelled]
+        incr x 500
+    }
+
+    # Draw the switches in a row
+    set index 0
+    foreach {name type role drain gate source} [comparator::switches] {
+        set x [expr {($index % 6) * 200}]
+        set y [expr {400 + ($index / 6) * 160}]
+        lappend lines {*}[mos $x $y $name $type [dict get $comparator ${role}_w] [dict get $comparator switch_l] 1 \
+            $drain $gate $source]
+        incr index
+    }
+
+    # Draw the capacitors, top plate first
+    set x 0
+    foreach {name role top bottom} [comparator::capacitors] {
+        set side [format %.4g [dict get $comparator ${role}_side]]
+        lappend lines "C \{sg13g2_pr/cap_cmim.sym\} $x 800 0 0 \{name=$name\nmodel=cap_cmim\nw=$side\nl=$side\nm=[dict get $comparator ${role}_units]\nspiceprefix=X\n\}"
+        lappend lines {*}[pins $x 800 [list 0 -30 $top 0 30 $bottom]]
+        incr x 160
+    }
+
+    set inputs {vtap vref p1 p1b p1a p2 p2b pl}
+    lappend lines {*}[port_pins 1400 [comparator::ports] $inputs {outp outn}]
+    write [file join $folder brownout_comparator.sch] $lines
+    symbol [file join $folder brownout_comparator.sym] brownout_comparator $inputs {outp outn} {vdd} {vss}
+}
+
+# Voltage source element and its labelled pins
+proc xschem::source {x y name plus minus value} {
+    set line "C \{vsource.sym\} $x $y 0 0 \{name=$name value=\"$value\" savecurrent=false\}"
+    return [concat [list $line] [pins $x $y [list 0 -30 $plus 0 30 $minus]]]
+}
+
+# Escape the braces of a SPICE parameter for a property string
+proc xschem::braced {text} {
+    return [string map [list "\{" "\\\{" "\}" "\\\}"] $text]
+}
+
+# Latch phase of the offset bench
+# pl rises in 3 ns, because a 1 ns edge stopped ngspice with a time step too small on the
+# floating input node of one mismatch sample with 10 fF capacitors. Its waveform carries a
+# point every 0.25 ns until 540 ns, which holds the time step there while the latch
+# regenerates. With the 20 ns step ceiling alone, ngspice stepped over the regeneration and
+# some samples decided against 0.3 V at the latch's inputs.
+proc xschem::latch_phase {high} {
+    set points [list 0 0 530n 0]
+    for {set i 1} {$i <= 40} {incr i} {
+        set time [expr {530.0 + 0.25 * $i}]
+        set level [expr {$time >= 533.0 ? $high : [format "\\{%.4g*vdd\\}" [expr {($time - 530.0) / 3.0}]]}]
+        lappend points [format %gn $time] $level
+    }
+    return "pwl([join $points])"
+}
+
+# Offset bench of the comparator, with its ngspice control script in a code block
+# The clock is one phase-1 to phase-2 cycle: p1a opens the auto-zero switches first,
+# p1 then lets the flying capacitors' plates go, and pl fires the latch after phase 2.
+proc xschem::offset_bench {folder sizes control} {
+    variable label 0
+    set comparator [dict get $sizes comparator]
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    # Place the comparator
+    set nets [dict create vdd vdd vss 0 outp outp outn outn vtap vtap vref vref p1 p1 p1b p1b p1a p1a p2 p2 p2b p2b pl pl]
+    set pins [symbol_pins brownout_comparator]
+    lappend lines "C \{brownout_comparator.sym\} 0 0 0 0 \{name=X1\}"
+    set labelled {}
+    foreach port [comparator::ports] {
+        lassign [dict get $pins $port] dx dy
+        lappend labelled $dx $dy [dict get $nets $port]
+    }
+    lappend lines {*}[pins 0 0 $labelled]
+
+    # Drive the supply, the reference and the phases
+    set high [braced "{vdd}"]
+    set sources [list \
+        Vdd vdd 0 "$high" \
+        Vref vref 0 "0.6" \
+        Vdiff vin vref "dc 0" \
+        Vp1a p1a 0 "pwl(0 $high 50n $high 51n 0)" \
+        Vp1 p1 0 "pwl(0 $high 60n $high 61n 0)" \
+        Vp1b p1b 0 "pwl(0 0 60n 0 61n $high)" \
+        Vp2 p2 0 "pwl(0 0 70n 0 71n $high 520n $high 521n 0)" \
+        Vp2b p2b 0 "pwl(0 $high 70n $high 71n 0 520n 0 521n $high)" \
+        Vpl pl 0 [latch_phase $high]]
+    set x -400
+    foreach {name plus minus value} $sources {
+        lappend lines {*}[source $x 400 $name $plus $minus $value]
+        incr x 120
+    }
+
+    # Add the sampled kT/C of C1 and C2 in series with vtap, from the sizes file
+    set code [list \
+        "* sampled kT/C of C1 and C2 referred to vtap, one Gaussian draw a run" \
+        [format ".param cflying=%s kflying=%s" [note::number [dict get $comparator flying_c]] \
+            [note::number [dict get $comparator flying_k]]] \
+        "Vunit unit 0 dc 0 trrandom(2 1 0 1 0)" \
+        "* second source takes the spare value of each Gaussian pair" \
+        "Vspare spare 0 dc 0 trrandom(2 1 0 1 0)" \
+        "Bnoise vtap vin V = v(unit) * sqrt(2 * 1.380649e-23 * (temper + 273.15) / cflying) / kflying"]
+    set code [concat $code [split [string trimright $control "\n"] "\n"]]
+    lappend lines "C \{code_shown.sym\} -400 600 0 0 \{name=bench only_toplevel=false value=\"[join $code "\n"]\"\}"
+    write [file join $folder bench_offset.sch] $lines
 }

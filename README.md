@@ -2,7 +2,7 @@
 
 jester-trip is a trimmed brown-out monitor for the 1.2 V core rail of a microcontroller on IHP SG13G2, together with the Tcl sizing tool that draws it from a target file. The monitor compares a tap of an rhigh divider on its own supply with a 0.6 V reference once per cycle of a 1 MHz clock, and pulls `bor_n` low while the rail is below 1.08 V. A five-bit trim code sets the trip level, and a hysteresis segment in the divider gives about 20 mV between the falling and the rising trip.
 
-The divider cell `brownout_divider` is built today, from the target file through a generated xschem schematic and a Magic layout to sign-off. The comparator's preamplifier `brownout_preamp` is sized from the tool's gm/ID tables and has its schematic, and its layout comes with the comparator. The comparator, clock generator, top level and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
+The divider cell `brownout_divider` and the comparator `brownout_comparator` are built today, each from the target file through generated xschem views and a Magic layout to sign-off. The comparator holds the preamplifier `brownout_preamp`, sized from the tool's gm/ID tables, and the latch `brownout_latch`. The clock generator, top level and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
 
 ## Set-up
 
@@ -23,11 +23,12 @@ The tool is plain Tcl 8.6 and drives ngspice in batch mode, one thread per run, 
 | --- | --- |
 | `tclsh tool/sizer.tcl tables` | Sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice at every corner and at `tt_27`, and writes the gm/ID tables into `build/tables/` |
 | `tclsh tool/sizer.tcl lookup DEVICE CORNER --l L --vds V --vsb V (--vgs V \| --gmid X)` | Prints one interpolated table row |
-| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider and the preamplifier and writes `build/brownout/sizes.tcl`, the predictions and the sizing notes `doc/brownout/divider.md` and `doc/brownout/comparator.md` |
-| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematics and symbols of `brownout_divider` and `brownout_preamp` into `xschem/` |
+| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider, the preamplifier and the comparator's switches, capacitors and latch, and writes `build/brownout/sizes.tcl`, the predictions and the sizing notes `doc/brownout/divider.md` and `doc/brownout/comparator.md` |
+| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematics and symbols of `brownout_divider`, `brownout_preamp`, `brownout_latch` and `brownout_comparator`, and the offset bench `bench_offset.sch`, into `xschem/` |
 | `tclsh tool/sizer.tcl check targets/brownout.tcl` | Solves the extracted divider at every corner and trim code and compares the trip with the prediction |
-| `tclsh tool/sizer.tcl check-gm targets/brownout.tcl` (`make check-gm`) | Compares the predicted gm and gm/ID of every preamplifier transistor, and the on-resistance of every divider switch that is on, with ngspice operating points of the netlists |
-| `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tool/layout/brownout_divider.tcl` | Draws the divider from the sizes file |
+| `tclsh tool/sizer.tcl check-gm targets/brownout.tcl` (`make check-gm`) | Compares the predicted gm and gm/ID of every preamplifier transistor, and the on-resistance of the comparator's switches and of every divider switch that is on, with ngspice operating points of the netlists, the comparator's clock held in phase 1 and its latch in reset |
+| `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tool/layout/brownout_divider.tcl` | Draws the divider from the sizes file, and `tool/layout/brownout_comparator.tcl` the comparator. Both use the drawing helpers of `tool/layout/common.tcl`. |
+| `make check-guard-ring` | Runs the guard-ring rule `rules/guard_ring.py` on the comparator's GDS |
 
 Both `size` and `views` take `--out DIR` to write their committed views elsewhere, which is how `make test` compares them with the committed copies. Every ngspice run gets its own folder under `build/runs/`.
 
@@ -70,7 +71,7 @@ The sizing note `doc/brownout/divider.md` gives the unit choice, the switch size
 
 ## gm/ID tables
 
-The tables hold, for each device and corner, one row for every channel length (0.13 to 4 um), drain-source voltage (0.025 to 1.2 V), source-bulk voltage (0 to 0.4 V) and gate-source voltage (0 to 1.2 V in 10 mV steps). Each row gives `id_w` (A/m), `gm_id` (1/V), `gm_gds`, `ft` (Hz), `cgg_w` (F/m, overlaps included), `vth` (V) and `cgd_w` (F/m). PMOS figures are magnitudes, so for `sg13_lv_pmos` the options mean VSG, VSD and VBS. The tables are swept with one finger 5 um wide, so devices with narrower fingers differ by some percent (see the comparator note). A lookup interpolates linearly and never extrapolates. A point outside the grid, a gm/ID that no neighbouring curve reaches, an unknown device or corner, or a missing or damaged table stops it with a message that names the axis or the file. `make` rebuilds the tables only when the kit's MOS model files or `tool/lib/gmid.tcl` change.
+The tables hold, for each device and corner, one row for every channel length (0.13 to 4 um), drain-source voltage (0.025 to 1.2 V), source-bulk voltage (0 to 0.8 V) and gate-source voltage (0 to 1.2 V in 10 mV steps). Switch tables add fingers of 0.15, 0.3, 0.5, 1 and 2 um at lengths of 0.13 and 0.18 um and drain-source voltages of 0.025 and 0.05 V, from which the on-resistance of a narrow switch is interpolated in width. Each row gives `id_w` (A/m), `gm_id` (1/V), `gm_gds`, `ft` (Hz), `cgg_w` (F/m, overlaps included), `vth` (V) and `cgd_w` (F/m). PMOS figures are magnitudes, so for `sg13_lv_pmos` the options mean VSG, VSD and VBS. The tables are swept with one finger 5 um wide, so devices with narrower fingers differ by some percent (see the comparator note). A lookup interpolates linearly and never extrapolates. A point outside the grid, a gm/ID that no neighbouring curve reaches, an unknown device or corner, or a missing or damaged table stops it with a message that names the axis or the file. `make` rebuilds the tables only when the kit's MOS model files or `tool/lib/gmid.tcl` change.
 
     $ tclsh tool/sizer.tcl lookup sg13_lv_nmos tt_27 --l 0.13u --vds 1.2 --vsb 0 --vgs 1.2
 
@@ -90,6 +91,23 @@ The engine loads unchanged under `tclsh`, Magic's Tcl and xschem's Tcl, and `tes
 
 The sizing note `doc/brownout/comparator.md` gives the design equations, the widths, the currents and gains over the corners, the flying capacitance from the thermal share of the offset target, and the predicted gm of every device. `make check-gm` holds these to the netlist within 15 %.
 
+## Comparator
+
+`brownout_comparator` auto-zeroes the preamplifier in phase 1, with C1 on `vref` and C2 on `vtap`, and amplifies in phase 2 with the plates exchanged, so the preamplifier sees twice `k (vtap - vref)` as a purely differential step. The latch fires when `pl` rises after phase 2.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| `vdd`, `vss` | supply | Rail and ground |
+| `outp`, `outn` | output | One rises with the decision, `outp` when `vtap` was above `vref`. Both are low while the latch resets. |
+| `vtap`, `vref` | input | Divider tap and reference |
+| `p1`, `p1b`, `p1a` | input | Phase 1, its complement, and the advanced phase 1 that opens the auto-zero switches first |
+| `p2`, `p2b` | input | Phase 2 and its complement |
+| `pl` | input | Latch phase, high from the end of phase 2 to the start of phase 1 |
+
+The offset bench (`xschem/bench_offset.sch`, control script `benches/control/offset.ctl`) drives the extracted comparator with ideal phases over one auto-zero and compare cycle per trial. It simulates both ends of a +-4 mV bracket, widens it by four up to three times while they agree, then bisects `vtap - vref` to 0.05 mV and prints the signed `offset_mv`. A fixed-seed `trrandom` source in series with `vtap` adds the sampled kT/C of C1 and C2, `sqrt(2 kT / C) / k`, with C and k from the sizes file. `tests/test_comparator.tcl` runs the same deck on ideal comparators of known offset.
+
+A p+ substrate-tap guard ring on `vss` surrounds the comparator. `make check-guard-ring` finds the cell in the GDS and checks that the ring is closed, at least 0.5 um wide, covered by Metal1, contacted at least every 2 um and on `vss`, and that every device lies inside it.
+
 `doc/design_review.rst` lists the findings of the plan's reviews and what covers each one.
 
 ## Repository
@@ -98,7 +116,10 @@ The sizing note `doc/brownout/comparator.md` gives the design equations, the wid
 | --- | --- |
 | `targets/` | Target files |
 | `tool/` | The sizing tool, its view writers, `layout/` and `check/` |
-| `xschem/` | Generated schematics and symbols, and the project's `xschemrc` |
+| `benches/control/` | ngspice control scripts of the benches |
+| `rules/` | The guard-ring rule, a KLayout Python script |
+| `xschem/` | Generated schematics, symbols and benches, and the project's `xschemrc` |
+| `lef/` | LEF abstracts written by Magic |
 | `doc/` | Sizing notes and the design review |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Tool tests, their inputs in `cases/` and planted faults in `faults/`. A test that is known to fail is named with `known_miss`, printed as a miss and kept out of the failed count. |
