@@ -69,6 +69,17 @@ expect "longer than the switch tables" {
     gmid::conductance sg13_lv_nmos tt_27 0.5e-6 0.8 0.2 0.3e-6
 } "error: l = 0.5e-6 is outside the table range*"
 
+expect "switch table of another width" {
+    set copy [file join $folder tables sg13_lv_nmos]
+    file mkdir $copy
+    file copy -force [gmid::path sg13_lv_nmos tt_27 1e-6] [file join $copy tt_27_w0.5.tbl]
+    set saved $gmid::folder
+    set gmid::folder [file join $folder tables]
+    set status [catch {gmid::table sg13_lv_nmos tt_27 0.5e-6} message]
+    set gmid::folder $saved
+    list $status [string match "*swept at a width of 1e-06 m, expected 5e-07 m" $message]
+} {1 1}
+
 puts "comparator: clock levels of the gm check"
 expect "phase 1 with the latch in reset" {
     gm_check::clock_levels 1.2 phase1

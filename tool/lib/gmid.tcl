@@ -423,6 +423,10 @@ proc gmid::table {device corner {switch_width ""}} {
         if {[dict get $table device] ne $device || [dict get $table corner] ne $corner} {
             return -code error "$path: holds [dict get $table device] [dict get $table corner]"
         }
+        set width [dict get [grid $switch_width] width]
+        if {abs([lindex [dict get $table width] 0] - $width) > 1e-6 * $width} {
+            return -code error [format "%s: swept at a width of %g m, expected %g m" $path [lindex [dict get $table width] 0] $width]
+        }
         dict set cache $path $table
     }
     return [dict get $cache $path]
