@@ -59,6 +59,14 @@ expect "netlist of another cell" {
 expect "comparator ports in the deck" {
     lmap port {vdd vss vtap vref p1a pl} {gm_check::port_net $port}
 } {vdd 0 vtap vref p1a pl}
+expect "switches that each clock state closes" {
+    set closing [gm_check::closing 1.2]
+    list [lmap {name type role prefix} $closing {if {$prefix ne "gds"} continue; set name}] \
+        [lmap {name type role prefix} $closing {if {$prefix ne "gds2"} continue; set name}]
+} {{MA1N MA1P MA2N MA2P MZ1P MZ1N MZ2P MZ2N} {MB1N MB1P MB2N MB2P}}
+expect "PMOS conducts with its gate low" {
+    list [gm_check::closed pmos p1b {p1b 0}] [gm_check::closed pmos p1b {p1b 1.2}] [gm_check::closed nmos p1 {p1 1.2}]
+} {1 0 1}
 expect "phase 2's gates closed, auto-zero held" {
     gm_check::clock_levels 1.07 gates2
 } {p1 0 p1b 1.07 p1a 1.07 p2 1.07 p2b 0 pl 0}

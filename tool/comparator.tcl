@@ -142,7 +142,7 @@ proc comparator::devices {sizes} {
 
     # Add the preamplifier's devices and bias resistor
     set preamp [dict get $sizes preamp]
-    set map [port_map brownout_preamp [lindex [cells] 2] x1]
+    set map [port_map X1]
     foreach {name type w l m drain gate source} [preamp::instances $preamp] {
         lappend devices [dict create name x1_$name kind $type w $w l $l m $m \
             nets [dict create d [net $map x1 $drain] g [net $map x1 $gate] s [net $map x1 $source] b [bulk $type]]]
@@ -154,7 +154,7 @@ proc comparator::devices {sizes} {
     }
 
     # Add the latch's devices
-    set map [port_map brownout_latch [lindex [cells] 5] x2]
+    set map [port_map X2]
     foreach {name type role drain gate source} [latch_instances] {
         lassign [dict get $comparator latch $role] w l
         lappend devices [dict create name x2_$name kind $type w $w l $l m 1 \
@@ -170,18 +170,23 @@ proc comparator::bulk {type} {
 # Ports of a sub-cell, in its subcircuit's order
 proc comparator::port_map_ports {cell} {
     if {$cell eq "brownout_preamp"} {
-        return {vdd vss out1p out1n out2p out2n in1p in1n in2p in2n}
+        return [preamp::ports 2]
     }
     return [latch_ports]
 }
 
-# Nets of a sub-cell's ports in the comparator
-proc comparator::port_map {cell nets prefix} {
-    set map [dict create]
-    foreach port [port_map_ports $cell] net $nets {
-        dict set map $port $net
+# Nets of a sub-cell instance's ports in the comparator
+proc comparator::port_map {instance} {
+    foreach {name cell nets} [cells] {
+        if {$name eq $instance} {
+            set map [dict create]
+            foreach port [port_map_ports $cell] net $nets {
+                dict set map $port $net
+            }
+            return $map
+        }
     }
-    return $map
+    return -code error "no sub-cell instance $instance in the comparator"
 }
 
 # Comparator net of a sub-cell's net

@@ -53,6 +53,17 @@ proc preamp::model {type} {
     return [dict get {nmos sg13_lv_nmos pmos sg13_lv_pmos} $type]
 }
 
+# Ports of the cell with its stages, in the subcircuit's order
+proc preamp::ports {stages} {
+    set outputs {}
+    set inputs {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend outputs out${stage}p out${stage}n
+        lappend inputs in${stage}p in${stage}n
+    }
+    return [concat vdd vss $outputs $inputs]
+}
+
 # Instances of the cell: name, type, width, length, fingers, multiplier, drain, gate, source
 proc preamp::instances {sizes} {
     set list {}

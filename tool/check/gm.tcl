@@ -39,6 +39,28 @@ proc gm_check::clock_levels {rail state} {
     return -code error "unknown clock state '$state'"
 }
 
+# Whether a switch conducts at a set of clock levels
+proc gm_check::closed {type gate levels} {
+    set high [expr {[dict get $levels $gate] > 0}]
+    return [expr {$type eq "nmos" ? $high : !$high}]
+}
+
+# Switches that first close in a clock state: name, type, role and the state's tag
+# The second state prints only the switches that phase 1 left open.
+proc gm_check::closing {rail} {
+    set list {}
+    set first [clock_levels $rail phase1]
+    set second [clock_levels $rail gates2]
+    foreach {name type role drain gate source} [comparator::switches] {
+        if {[closed $type $gate $first]} {
+            lappend list $name $type $role gds
+        } elseif {[closed $type $gate $second]} {
+            lappend list $name $type $role gds2
+        }
+    }
+    return $list
+}
+
 # Net of each comparator port in the operating-point deck
 proc gm_check::port_net {port} {
     switch -- $port {
@@ -46,6 +68,12 @@ proc gm_check::port_net {port} {
         vdd - vtap - vref - outp - outn - p1 - p1b - p1a - p2 - p2b - pl {return $port}
     }
     return -code error "unknown comparator port '$port'"
+}
+
+# Lines that print one switch's channel conductance
+proc gm_check::switch_lines {name type prefix} {
+    set tag [string tolower $name]
+    return [list "let ${prefix}_$tag = @n.xcomp.x$tag.n[preamp::model $type]\[gds\]" "print ${prefix}_$tag"]
 }
 
 # Operating-point deck of the comparator, in phase 1 and then with phase 2's gates closed
@@ -65,23 +93,27 @@ proc gm_check::comparator_deck {corner rail netlist sizes vref} {
         lappend lines "let gm_$tag = $device\[gm\]" "print gm_$tag"
         lappend lines "let id_$tag = abs($device\[ids\])" "print id_$tag"
     }
+    set closing [closing $rail]
+    foreach {name type role prefix} $closing {
+        if {$prefix eq "gds"} {
+            lappend lines {*}[switch_lines $name $type $prefix]
+        }
+    }
     foreach {name type role drain gate source} [comparator::switches] {
-        set tag [string tolower $name]
-        lappend lines "let gds_$tag = @n.xcomp.x$tag.n[preamp::model $type]\[gds\]" "print gds_$tag"
         if {$role eq "zero"} {
+            set tag [string tolower $name]
             lappend lines "let node_$tag = v(xcomp.$source)" "print node_$tag"
         }
     }
 
-    # Close phase 2's gates and print them again
+    # Close phase 2's gates and print the switches that they add
     dict for {clock level} [clock_levels $rail gates2] {
         lappend lines "alter v$clock dc=$level"
     }
     lappend lines "op"
-    foreach {name type role drain gate source} [comparator::switches] {
-        if {$role eq "gate" && [string match MB* $name]} {
-            set tag [string tolower $name]
-            lappend lines "let gds2_$tag = @n.xcomp.x$tag.n[preamp::model $type]\[gds\]" "print gds2_$tag"
+    foreach {name type role prefix} $closing {
+        if {$prefix eq "gds2"} {
+            lappend lines {*}[switch_lines $name $type $prefix]
         }
     }
     lappend lines ".endc" ".end"
@@ -247,26 +279,27 @@ proc gm_check::run {target sizes fits comparator_netlist divider_netlist rundir}
             lappend rows [list $name $corner $level gm/ID [dict get $device gm_id] [expr {$id > 0 ? $gm / $id : "none"}]]
         }
 
-        # Compare the transmission gates at vref and the auto-zero switches at their node
+        # Compare each transmission gate at vref, its two devices in parallel, and each
+        # auto-zero switch at its node
         set gate_w [dict get $comparator gate_w]
         set gate_ron [expr {1.0 / ($gate_w * [comparator::gate_conductance $corner $level $vref $gate_w])}]
-        foreach pair {ma1 ma2 mb1 mb2} {
-            set prefix [expr {[string match mb* $pair] ? "gds2" : "gds"}]
-            set conductance [expr {[figure $figures ${prefix}_${pair}n $folder] + [figure $figures ${prefix}_${pair}p $folder]}]
-            lappend rows [list "[string toupper $pair] (gate)" $corner $level ron $gate_ron \
-                [expr {$conductance > 0 ? 1.0 / $conductance : "none"}]]
-        }
-        foreach {name type role drain gate source} [comparator::switches] {
-            if {$role ne "zero"} {
+        set zero_w [dict get $comparator zero_w]
+        set gates [dict create]
+        foreach {name type role prefix} [closing $level] {
+            set gds [figure $figures ${prefix}_[string tolower $name] $folder]
+            if {$role eq "gate"} {
+                set key "[string range $name 0 end-1] (gate)"
+                set sum [expr {[dict exists $gates $key] ? [dict get $gates $key] : 0.0}]
+                dict set gates $key [expr {$sum + $gds}]
                 continue
             }
-            set tag [string tolower $name]
-            set node [figure $figures node_$tag $folder]
-            set gds [figure $figures gds_$tag $folder]
-            set zero_w [dict get $comparator zero_w]
+            set node [figure $figures node_[string tolower $name] $folder]
             lappend rows [list $name $corner $level ron \
                 [expr {1.0 / ($zero_w * [comparator::zero_conductance $corner $level $node $zero_w])}] \
                 [expr {$gds > 0 ? 1.0 / $gds : "none"}]]
+        }
+        dict for {gate conductance} $gates {
+            lappend rows [list $gate $corner $level ron $gate_ron [expr {$conductance > 0 ? 1.0 / $conductance : "none"}]]
         }
 
         # Compare each divider switch that is on by its on-resistance

@@ -165,13 +165,9 @@ proc xschem::preamp {folder sizes} {
     set l [format %.4g [dict get $resistor l]]
     set count [dict get $resistor segments]
 
-    set outputs {}
-    set inputs {}
-    for {set stage 1} {$stage <= [dict get $sizes stages]} {incr stage} {
-        lappend outputs out${stage}p out${stage}n
-        lappend inputs in${stage}p in${stage}n
-    }
-    set ports [concat vdd vss $outputs $inputs]
+    set ports [preamp::ports [dict get $sizes stages]]
+    set outputs [lsearch -all -inline $ports out*]
+    set inputs [lsearch -all -inline $ports in*]
 
     set lines [header]
     lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
