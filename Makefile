@@ -79,32 +79,106 @@ $(BENCH_NETLIST): xschem/bench_offset.sch xschem/brownout_comparator.sym
 	grep -q '^\.endc' $@
 	! grep -q 'IS MISSING' $@
 
-netlist: $(NETLIST) $(PREAMP_NETLIST) $(COMPARATOR_NETLIST) $(BENCH_NETLIST)
+CLOCKGEN_NETLIST := build/netlist/brownout_clockgen.spice
+FLAG_NETLIST := build/netlist/brownout_flag.spice
+TOP_NETLIST := build/netlist/brownout.spice
+
+$(CLOCKGEN_NETLIST): xschem/brownout_clockgen.sch xschem/brownout_clockgen.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout_clockgen.spice xschem/brownout_clockgen.sch
+	grep -q '^.subckt brownout_clockgen ' $@
+
+$(FLAG_NETLIST): xschem/brownout_flag.sch xschem/brownout_flag.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout_flag.spice xschem/brownout_flag.sch
+	grep -q '^.subckt brownout_flag ' $@
+
+$(TOP_NETLIST): $(wildcard xschem/brownout*.sch xschem/brownout*.sym)
+	mkdir -p $(HOME)/.xschem build/netlist
+	$(XSCHEM) -o build/netlist -N brownout.spice xschem/brownout.sch
+	grep -q '^.subckt brownout ' $@
+	! grep -q 'IS MISSING' $@
+
+# Monitor and clock benches, judged like the offset bench
+MONITOR_BENCHES := build/netlist/bench_drop.spice build/netlist/bench_ramp.spice build/netlist/bench_lowrail.spice
+
+$(MONITOR_BENCHES): build/netlist/bench_%.spice: xschem/bench_%.sch $(wildcard xschem/brownout*.sym)
+	mkdir -p $(HOME)/.xschem build/netlist
+	rm -f $@
+	-$(XSCHEM_BENCH) -o build/netlist -N bench_$*.spice xschem/bench_$*.sch
+	grep -q '^Xdut .* brownout$$' $@
+	grep -q '^\.control' $@
+	grep -q '^\.endc' $@
+	! grep -q 'IS MISSING' $@
+
+build/netlist/bench_clock.spice: xschem/bench_clock.sch xschem/brownout_clockgen.sym
+	mkdir -p $(HOME)/.xschem build/netlist
+	rm -f $@
+	-$(XSCHEM_BENCH) -o build/netlist -N bench_clock.spice xschem/bench_clock.sch
+	grep -q '^Xdut .* brownout_clockgen$$' $@
+	grep -q '^\.control' $@
+	grep -q '^\.endc' $@
+	! grep -q 'IS MISSING' $@
+
+netlist: $(NETLIST) $(PREAMP_NETLIST) $(COMPARATOR_NETLIST) $(BENCH_NETLIST) $(CLOCKGEN_NETLIST) $(FLAG_NETLIST) \
+		$(TOP_NETLIST) $(MONITOR_BENCHES) build/netlist/bench_clock.spice
 
 # Layout, rhigh layers and LEF
 LAYOUT_SHARED := tool/layout/common.tcl tool/layout/rhigh_layers.py
+CELL_LAYOUT := tool/layout/cell.tcl $(LAYOUT_SHARED)
 COMPARATOR_GDS := build/gds/brownout_comparator.gds
+CLOCKGEN_GDS := build/gds/brownout_clockgen.gds
+FLAG_GDS := build/gds/brownout_flag.gds
 
 $(GDS): $(SIZES) tool/layout/brownout_divider.tcl $(LAYOUT_SHARED)
 	mkdir -p build/gds build/mag build/lef
 	$(MAGIC) tool/layout/brownout_divider.tcl
 	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(GDS)
 
-$(COMPARATOR_GDS): $(SIZES) tool/layout/brownout_comparator.tcl tool/preamp.tcl tool/comparator.tcl $(LAYOUT_SHARED)
+# Magic exits with status 0 when a generator stops on an error, so the rules of the cells
+# drawn by tool/layout/cell.tcl remove the old GDS first and then fail on a missing one.
+$(COMPARATOR_GDS): $(SIZES) tool/layout/brownout_comparator.tcl tool/preamp.tcl tool/comparator.tcl $(CELL_LAYOUT)
 	mkdir -p build/gds build/mag build/lef
+	rm -f $(COMPARATOR_GDS)
 	$(MAGIC) tool/layout/brownout_comparator.tcl
 	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(COMPARATOR_GDS)
 
-layout: $(GDS) $(COMPARATOR_GDS)
+# Logic cells, which hold no rhigh
+$(CLOCKGEN_GDS): $(SIZES) tool/layout/brownout_clockgen.tcl tool/logic.tcl tool/clockgen.tcl $(CELL_LAYOUT)
+	mkdir -p build/gds build/mag build/lef
+	rm -f $(CLOCKGEN_GDS)
+	$(MAGIC) tool/layout/brownout_clockgen.tcl
+	test -s $(CLOCKGEN_GDS)
+
+$(FLAG_GDS): $(SIZES) tool/layout/brownout_flag.tcl tool/logic.tcl tool/flag.tcl $(CELL_LAYOUT)
+	mkdir -p build/gds build/mag build/lef
+	rm -f $(FLAG_GDS)
+	$(MAGIC) tool/layout/brownout_flag.tcl
+	test -s $(FLAG_GDS)
+
+# Top cell from the four sub-cells
+# The divider's and the comparator's rhigh layers are added over the whole hierarchy.
+TOP_GDS := build/gds/brownout.gds
+
+$(TOP_GDS): $(GDS) $(COMPARATOR_GDS) $(CLOCKGEN_GDS) $(FLAG_GDS) tool/brownout.tcl tool/layout/brownout.tcl \
+		tool/views/xschem.tcl $(LAYOUT_SHARED)
+	mkdir -p build/gds build/mag build/lef
+	rm -f $(TOP_GDS)
+	$(MAGIC) tool/layout/brownout.tcl
+	test -s $(TOP_GDS)
+	$(PYTHON_EXE) tool/layout/rhigh_layers.py $(TOP_GDS)
+
+layout: $(GDS) $(COMPARATOR_GDS) $(CLOCKGEN_GDS) $(FLAG_GDS) $(TOP_GDS)
 
 # Guard-ring rule on the comparator's GDS
 check-guard-ring: $(COMPARATOR_GDS)
 	$(PYTHON_EXE) rules/guard_ring.py $(COMPARATOR_GDS)
 
 # Copy the LEF abstracts over the committed ones
-abstract: $(GDS) $(COMPARATOR_GDS)
+abstract: $(GDS) $(COMPARATOR_GDS) $(CLOCKGEN_GDS) $(FLAG_GDS) $(TOP_GDS)
 	mkdir -p lef
-	cp build/lef/brownout_divider.lef build/lef/brownout_comparator.lef lef/
+	cp build/lef/brownout_divider.lef build/lef/brownout_comparator.lef build/lef/brownout_clockgen.lef \
+		build/lef/brownout_flag.lef build/lef/brownout.lef lef/
 
 # Extracted netlists and the agreement check
 COMPARATOR_EXTRACTED := build/extracted/brownout_comparator.spice

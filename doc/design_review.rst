@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
+The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. A third reading of the changed plan gave R9 to R12. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
      - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
-     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. The timing of one monitor run on the extracted netlist waits for the monitor bench (``unbuilt:brownout:top``).
+     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
    * - R2
      - Serious
      - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
@@ -51,12 +51,12 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Minor
      - A symmetric SR latch on a rail ramped from 0 V resolves on stray asymmetry, so ``release_v`` can fall near 0.3 V.
      - The SR latch is sized asymmetrically with a weak pull toward the asserted state.
-     - The ``ramp`` bench at every corner. Not built yet (``unbuilt:brownout:ramp_bench``).
+     - The ``ramp`` bench (``xschem/bench_ramp.sch`` with ``benches/control/ramp.ctl``) at every corner, the stretch row ``ramp`` of ``signoff run signoff/brownout.toml``. The flag cell gives ``qb`` a MOS capacitor to ground and ``q`` one to the rail, the vref-gated weak pulls hold ``qb`` and ``bor_n`` toward the asserted state while the rail is low, and the low-rail detector forces the latch until the comparator works. The figures are in ``doc/brownout/monitor.md``.
    * - S1
      - Serious
      - The flag is released at 1.2 V and the rail drops to 0.7 V within one clock period. Below about 1.07 V the comparator has no headroom and its switches barely conduct, so the latch gets no useful signal and the SR latch can keep the flag released. The weak pull settles power-up only.
      - A coarse low-rail detector forces the SR latch asserted wherever the comparator is not valid. A bench drops the rail fast from 1.2 V to several levels down to 0.3 V, with mismatch samples.
-     - Not built yet. The detector stands open as ``unbuilt:brownout:low_rail_detector`` and its benches as ``unbuilt:brownout:drop_bench`` in ``signoff/pending``.
+     - The low-rail detector in ``brownout_flag`` (``tool/flag.tcl``). The ``drop`` bench (``xschem/bench_drop.sch`` with ``benches/control/drop.ctl``) falls from 1.2 V to each of 1.0 V down to 0.3 V on the extracted monitor, rows ``deep_drop`` at every corner and ``deep_drop_mc`` over mismatch at ``ss_0``. The ``[[fault]]`` entry ``no_low_rail_guard`` applies ``tests/faults/no_low_rail_guard.patch``, which disconnects the detector from the latch, and ``spec:deep_drop`` must fail. The window rule is R10's. ``tests/test_benches.tcl`` runs the bench's own deck on ideal monitors of known timing.
    * - S2
      - Serious
      - The calibration sets the SR latch by an initial condition before each trial, which a user cannot do. On a chip the flag stays asserted from the last trial and shorts the hysteresis segment. At ``vref`` = 0.615 V and tt_85 the schematic divider gives code 16 a falling trip of 1.1069 V, and code 8 a falling trip of 1.0762 V but a rising trip of 1.0949 V, so with the rail at 1.08 V the code-8 trial reads asserted and the search walks down to a code whose trip lies below 1.07 V.
@@ -67,6 +67,27 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Bisection inside the one-code bracket can only return a trip inside that bracket, so a wrong segment (an MSB of 19 units) or the planted MSB short passes. With the MSB segment shorted at ``vref`` = 0.615 V the divider trips at 1.1069 V at every code (same run as S2), yet such a bench would report about 1.080 V.
      - The monitor bench simulates both ends of the bracket before bisecting. If they do not disagree it widens the bracket well past 1.07 V and 1.09 V until they do, and prints nothing if they never do.
      - Not built yet. The rule stands in ``brownout:spec:trip_falling``, and the fault ``trim_msb_short_trip`` must then fail that row.
+
+   * - R9
+     - Serious
+     - The run tally's caps were below the benches' own simulated times at the plan's rate of 0.31 s per simulated microsecond, and the monitor's sign-off alone came near the CI limit.
+     - The plan raised the caps, cut the monitor bench's cycles and held CI to 45 minutes on two cores. Measured on the extracted monitor, ngspice runs at about 4 to 6 s per simulated microsecond (``method=gear trtol=1``, KLU), 15 to 20 times the plan's rate, so the caps are still far too low. One ``drop`` run took 229.8 s against 10 s, one ``lowrail`` run 194.9 s against 8 s, one ``ramp`` run 384.9 s against 30 s and one ``clock`` run 14.8 s against 2 s. The mismatch rows ``deep_drop_mc`` and ``low_rail_margin_mc`` therefore run 10 samples, not 40.
+     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. CI prints every stage's time. The whole sign-off no longer fits the plan's 45 minutes on two cores, which stands as a miss of this release.
+   * - R10
+     - Serious
+     - A detector below the highest rail at which the comparator still decides correctly passes the drop bench's 100 mV grid, yet a rail that sags into the gap and stays there is decided on the comparator's own offset, 430 mV below the trip.
+     - The detector's threshold is a window: above the highest rail at which the comparator can still decide wrongly by at least 12 mV, and below the lowest falling trip.
+     - The ``lowrail`` bench (``xschem/bench_lowrail.sch`` with ``benches/control/lowrail.ctl``) bisects both limits after fast falls from 1.2 V and prints ``margin_mv``, rows ``low_rail_margin`` at every corner and ``low_rail_margin_mc`` over mismatch at ``ss_0``. A decision counts as wrong unless ``outn`` rises and ``outp`` stays low, so a comparator that does not decide at all counts as wrong. ``tests/test_benches.tcl`` holds the bench to ideal devices of known threshold and failing rail, with margins of 8, 16 and 100 mV.
+   * - R11
+     - Serious
+     - A rising-trip trial that starts with one cycle at 1.2 V compares against the falling trip, so ``hysteresis_mv`` comes out near zero.
+     - A rising-trip trial first holds the rail for one cycle at 1.0 V, which asserts the flag, and its bracket runs from the falling trip plus 10 mV to plus 30 mV.
+     - The monitor bench's ``hysteresis`` and ``hysteresis_mc`` rows. Not built yet: the rule stands in ``brownout:spec:hysteresis`` in ``signoff/pending``.
+   * - R12
+     - Minor
+     - The drop bench and the detector were noted under rows that clear without them, so S1 could look closed while it was open.
+     - The locked list holds rows of their own for the detector and the drop bench, and each new row is written in the change that adds its bench.
+     - ``signoff/pending`` as CI prints it. The rows ``clock_gap``, ``clock_width``, ``deep_drop``, ``deep_drop_mc``, ``low_rail_margin`` and ``low_rail_margin_mc`` came in ``signoff/brownout.toml`` with their benches, and ``unbuilt:brownout:low_rail_detector`` and ``unbuilt:brownout:drop_bench`` were dropped in the same change.
 
 The S2 and S3 figures were made by this run, from the project's root after ``make netlist``::
 

@@ -2,7 +2,7 @@
 # Sizing tool
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl comparator.tcl note.tcl views/xschem.tcl
+foreach file {lib/targets.tcl lib/corners.tcl lib/spice.tcl lib/gmid.tcl divider.tcl preamp.tcl comparator.tcl logic.tcl clockgen.tcl flag.tcl brownout.tcl note.tcl views/xschem.tcl
         check/trip_code.tcl check/gm.tcl} {
     source [file join $root tool $file]
 }
@@ -118,7 +118,8 @@ proc main {arguments} {
             set checks [dict create \
                 ops [list [gmid::compare_op $rundir 10e-6 2] [gmid::compare_op $rundir 10e-6 1] [gmid::compare_op $rundir 1e-6 1]] \
                 weak [gmid::weak_inversion] gain [preamp::gain_check $preamp $rundir]]
-            note::sizes_file [file join $build sizes.tcl] $target $result $preamp $comparator
+            note::sizes_file [file join $build sizes.tcl] $target $result $preamp $comparator \
+                [dict create clockgen [clockgen::size] flag [flag::size]]
             note::prediction_file [file join $build prediction.tcl] $result
             note::preamp_file [file join $build preamp.tcl] $preamp
             note::divider [file join [dict get $options out] doc $block divider.md] $target $result
@@ -133,10 +134,19 @@ proc main {arguments} {
             set preamp_pins [xschem::preamp $folder [dict get $sizes preamp]]
             set latch_pins [xschem::latch $folder [dict get $sizes comparator]]
             xschem::comparator $folder $sizes $preamp_pins $latch_pins
+            xschem::clockgen $folder $sizes
+            xschem::flag $folder $sizes
+            xschem::brownout $folder
             set channel [open [file join $root benches control offset.ctl] r]
             set control [read $channel]
             close $channel
             xschem::offset_bench $folder $sizes $control
+            foreach bench {clock drop ramp lowrail} {
+                set channel [open [file join $root benches control $bench.ctl] r]
+                set control [read $channel]
+                close $channel
+                xschem::${bench}_bench $folder $control
+            }
             puts "views: wrote [file join [dict get $options out] xschem]"
         }
         check-gm {

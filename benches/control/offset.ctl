@@ -27,15 +27,16 @@ while done < 0.5
   meas tran low_n find v(outn) at=560n
   meas tran rail find v(vdd) at=560n
   let half = rail / 2
-  let low_above = low_p > half
-  let low_below = low_n > half
+  * ngspice reads > in a let as redirection, so comparisons are written gt
+  let low_above = low_p gt half
+  let low_below = low_n gt half
   reset
   alter vdiff dc = upper
   tran 1n 570n 0 20n
   meas tran high_p find v(outp) at=560n
   meas tran high_n find v(outn) at=560n
-  let high_above = high_p > half
-  let high_below = high_n > half
+  let high_above = high_p gt half
+  let high_below = high_n gt half
   if (low_below > 0.5) & (low_above < 0.5) & (high_above > 0.5) & (high_below < 0.5)
     let done = 1
   else

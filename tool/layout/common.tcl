@@ -132,7 +132,7 @@ proc label_ports {port_order dx dy} {
         box values [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
         label $name c $layer
         select area label
-        port make [expr {[lsearch $port_order $name] + 1}]
+        port make [expr {[lsearch -exact $port_order $name] + 1}]
         port class $class
         port use $use
         select clear

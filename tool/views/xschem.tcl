@@ -316,6 +316,17 @@ proc xschem::comparator {folder sizes preamp_pins latch_pins} {
     symbol [file join $folder brownout_comparator.sym] brownout_comparator $inputs {outp outn} {vdd} {vss}
 }
 
+# Cell under test of a bench, each port on the net of its own name unless nets says otherwise
+proc xschem::place_dut {cell instance ports nets} {
+    set pins [symbol_pins $cell]
+    set labelled {}
+    foreach port $ports {
+        lassign [dict get $pins $port] dx dy
+        lappend labelled $dx $dy [expr {[dict exists $nets $port] ? [dict get $nets $port] : $port}]
+    }
+    return [concat [list "C \{$cell.sym\} 0 0 0 0 \{name=$instance\}"] [pins 0 0 $labelled]]
+}
+
 # Voltage source element and its labelled pins
 proc xschem::source {x y name plus minus value} {
     set line "C \{vsource.sym\} $x $y 0 0 \{name=$name value=\"$value\" savecurrent=false\}"
@@ -353,15 +364,7 @@ proc xschem::offset_bench {folder sizes control} {
     lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
 
     # Place the comparator
-    set nets [dict create vdd vdd vss 0 outp outp outn outn vtap vtap vref vref p1 p1 p1b p1b p1a p1a p2 p2 p2b p2b pl pl]
-    set pins [symbol_pins brownout_comparator]
-    lappend lines "C \{brownout_comparator.sym\} 0 0 0 0 \{name=X1\}"
-    set labelled {}
-    foreach port [comparator::ports] {
-        lassign [dict get $pins $port] dx dy
-        lappend labelled $dx $dy [dict get $nets $port]
-    }
-    lappend lines {*}[pins 0 0 $labelled]
+    lappend lines {*}[place_dut brownout_comparator X1 [comparator::ports] {vss 0}]
 
     # Drive the supply, the reference and the phases
     set high [braced "{vdd}"]
@@ -393,4 +396,162 @@ proc xschem::offset_bench {folder sizes control} {
     set code [concat $code [split [string trimright $control "\n"] "\n"]]
     lappend lines "C \{code_shown.sym\} -400 600 0 0 \{name=bench only_toplevel=false value=\"[join $code "\n"]\"\}"
     write [file join $folder bench_offset.sch] $lines
+}
+
+# Schematic and symbol of a cell drawn as flat transistors, in rows of six
+proc xschem::flat_cell {folder cell devices ports inputs outputs} {
+    variable label 0
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+    set index 0
+    foreach device $devices {
+        set x [expr {($index % 6) * 200}]
+        set y [expr {($index / 6) * 160}]
+        set nets [dict get $device nets]
+        lappend lines {*}[mos $x $y [dict get $device name] [dict get $device kind] [dict get $device w] \
+            [dict get $device l] [dict get $device m] [dict get $nets d] [dict get $nets g] [dict get $nets s]]
+        incr index
+    }
+    lappend lines {*}[port_pins 1400 $ports $inputs $outputs]
+    write [file join $folder $cell.sch] $lines
+    return [symbol [file join $folder $cell.sym] $cell $inputs $outputs {vdd} {vss}]
+}
+
+# Schematic and symbol of the clock generator
+proc xschem::clockgen {folder sizes} {
+    return [flat_cell $folder brownout_clockgen [clockgen::devices $sizes] [clockgen::ports] \
+        {clk} {p1 p1b p1a p2 p2b pl}]
+}
+
+# Schematic and symbol of the flag latch, its drivers and the low-rail detector
+proc xschem::flag {folder sizes} {
+    return [flat_cell $folder brownout_flag [flag::devices $sizes] [flag::ports] \
+        {vref outp outn} {bor_n hyst}]
+}
+
+# Schematic and symbol of the monitor
+proc xschem::brownout {folder} {
+    variable label 0
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+
+    # Place the sub-cells in a row, each port on a labelled net
+    set x 0
+    foreach {instance cell nets} [brownout::cells] {
+        lappend lines "C \{$cell.sym\} $x 0 0 0 \{name=$instance\}"
+        set pins [symbol_pins $cell]
+        set labelled {}
+        foreach port [cell_ports $cell] net $nets {
+            lassign [dict get $pins $port] dx dy
+            lappend labelled $dx $dy $net
+        }
+        lappend lines {*}[pins $x 0 $labelled]
+        incr x 500
+    }
+
+    set inputs {vref clk trim[0] trim[1] trim[2] trim[3] trim[4]}
+    lappend lines {*}[port_pins $x [brownout::ports] $inputs {bor_n}]
+    write [file join $folder brownout.sch] $lines
+    symbol [file join $folder brownout.sym] brownout $inputs {bor_n} {vdd} {vss}
+}
+
+# Ports of a sub-cell of the monitor, in its subcircuit's order
+proc xschem::cell_ports {cell} {
+    switch -- $cell {
+        brownout_divider {return {vdd vss vtap trim0 trim1 trim2 trim3 trim4 hyst}}
+        brownout_comparator {return [comparator::ports]}
+        brownout_clockgen {return [clockgen::ports]}
+        brownout_flag {return [flag::ports]}
+    }
+    return -code error "no ports known for $cell"
+}
+
+# Clock of the monitor benches: 1 MHz, 50 % duty, rising at 0.1 us, swinging with the rail
+proc xschem::clock_source {} {
+    return [list "Vclk_unit clk_unit 0 pulse(0 1 100n 2n 2n 498n 1u)" "Bclk clk 0 V = v(vdd) * v(clk_unit)"]
+}
+
+# Bench of the monitor: the cell, its sources and a code block
+# The trim code is the default 16, so trim[4] follows the rail and the other bits are low.
+proc xschem::monitor_bench {folder name supply parameters control} {
+    variable label 0
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+    set nets [dict create vss 0 {trim[0]} 0 {trim[1]} 0 {trim[2]} 0 {trim[3]} 0 {trim[4]} trim_high]
+    lappend lines {*}[place_dut brownout Xdut [brownout::ports] $nets]
+
+    set code [list "* supply, reference, clock, trim code and the flag's load"]
+    lappend code {*}$supply "Vref vref 0 0.6" {*}[clock_source] "Btrim trim_high 0 V = v(vdd)" "Cload bor_n 0 50f"
+    lappend code "* bench timing for the control script" {*}[lmap {key value} $parameters {format ".csparam %s=%s" $key $value}]
+    set code [concat $code [split [string trimright $control "\n"] "\n"]]
+    lappend lines "C \{code_shown.sym\} -400 600 0 0 \{name=bench only_toplevel=false value=\"[braced [join $code "\n"]]\"\}"
+    write [file join $folder bench_$name.sch] $lines
+}
+
+# Levels of the drop bench (V) and its timing (s)
+# Each level starts from the flag released at the full rail. The rail falls in 100 ns,
+# ending as clk rises, stays low for 3 us and is back at the full rail for 2 us, which
+# releases the flag again before the next level.
+namespace eval xschem {
+    variable drop_levels {1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3}
+    variable drop_first 3.0e-6
+    variable drop_period 5.0e-6
+    variable drop_low 3.0e-6
+}
+
+proc xschem::drop_bench {folder control} {
+    variable drop_levels
+    variable drop_first
+    variable drop_period
+    variable drop_low
+    set points [list 0 0 0.5u "{vdd}"]
+    set start $drop_first
+    foreach level $drop_levels {
+        lappend points [format %gu [expr {$start * 1e6}]] "{vdd}" [format %gu [expr {($start + 0.1e-6) * 1e6}]] $level
+        lappend points [format %gu [expr {($start + $drop_low) * 1e6}]] $level \
+            [format %gu [expr {($start + $drop_low + 0.1e-6) * 1e6}]] "{vdd}"
+        set start [expr {$start + $drop_period}]
+    }
+    set stop [expr {$drop_first + ([llength $drop_levels] - 1) * $drop_period + $drop_low}]
+    set supply [list "Vdd vdd 0 pwl([join $points])"]
+    set parameters [list level_count [llength $drop_levels] first_fall $drop_first level_period $drop_period \
+        low_time $drop_low stop_time $stop]
+    monitor_bench $folder drop $supply $parameters $control
+}
+
+# Power-up ramp bench: the rail rises from 0 V to the full rail in 100 us
+proc xschem::ramp_bench {folder control} {
+    set stop 103e-6
+    set supply [list "Vdd vdd 0 pwl(0 0 100u {vdd} 110u {vdd})"]
+    monitor_bench $folder ramp $supply [list stop_time $stop] $control
+}
+
+# Low-rail bench: trials of one fast fall each, in a single transient
+# The rail reaches the full rail in 0.1 us and holds one clock cycle. Every 2 us it
+# then falls in 100 ns to the level of Vlevel, ending as clk rises, stays there for
+# 1.1 us and returns to the full rail, where the control script sets the next level.
+# The net of Vlevel is not named level, which the control script uses as a vector.
+proc xschem::lowrail_bench {folder control} {
+    set supply [list "Vup up 0 pwl(0 0 0.1u 1)" "Vshape shape 0 pulse(0 1 1.0u 0.1u 0.1u 1.1u 2u)" "Vlevel target 0 dc 1.0" \
+        "Bdd vdd 0 V = v(up) * ({vdd} - ({vdd} - v(target)) * v(shape))"]
+    set parameters [list first_fall_end 1.1e-6 trial_period 2.0e-6 detector_delay 0.5e-6 decision_delay 1.0e-6 \
+        decision_window 0.1e-6 stop_delay 1.25e-6 stop_time 60e-6]
+    monitor_bench $folder lowrail $supply $parameters $control
+}
+
+# Clock bench of the clock generator, loaded as in the monitor
+proc xschem::clock_bench {folder control} {
+    variable label 0
+    set lines [header]
+    lappend lines "K \{\}" "V \{\}" "S \{\}" "E \{\}"
+    lappend lines {*}[place_dut brownout_clockgen Xdut [clockgen::ports] {vss 0}]
+    set stop 11.2e-6
+    set code [list "* supply, clock and the comparator's loads on the phases" "Vdd vdd 0 {vdd}" {*}[clock_source]]
+    foreach {net load} {p1 20f p1b 20f p2 20f p2b 20f p1a 10f pl 10f} {
+        lappend code "C$net $net 0 $load"
+    }
+    lappend code ".csparam cycles=10" [format ".csparam stop_time=%s" $stop]
+    set code [concat $code [split [string trimright $control "\n"] "\n"]]
+    lappend lines "C \{code_shown.sym\} -400 600 0 0 \{name=bench only_toplevel=false value=\"[braced [join $code "\n"]]\"\}"
+    write [file join $folder bench_clock.sch] $lines
 }

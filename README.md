@@ -2,7 +2,7 @@
 
 jester-trip is a trimmed brown-out monitor for the 1.2 V core rail of a microcontroller on IHP SG13G2, together with the Tcl sizing tool that draws it from a target file. The monitor compares a tap of an rhigh divider on its own supply with a 0.6 V reference once per cycle of a 1 MHz clock, and pulls `bor_n` low while the rail is below 1.08 V. A five-bit trim code sets the trip level, and a hysteresis segment in the divider gives about 20 mV between the falling and the rising trip.
 
-The divider cell `brownout_divider` and the comparator `brownout_comparator` are built today, each from the target file through generated xschem views and a Magic layout to sign-off. The comparator holds the preamplifier `brownout_preamp`, sized from the tool's gm/ID tables, and the latch `brownout_latch`. The clock generator, top level and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
+The whole monitor `brownout` is built from the target file through generated xschem views and Magic layouts to sign-off. It holds the divider `brownout_divider`, the comparator `brownout_comparator` (with the preamplifier `brownout_preamp`, sized from the tool's gm/ID tables, and the latch `brownout_latch`), the two-phase clock generator `brownout_clockgen` and the flag cell `brownout_flag`, which holds the SR latch, the output drivers and the low-rail detector. The monitor bench with its trim calibration, the datasheet and the LDO error amplifier follow. `signoff/pending` lists every part and figure that is still open.
 
 ## Set-up
 
@@ -23,11 +23,11 @@ The tool is plain Tcl 8.6 and drives ngspice in batch mode, one thread per run, 
 | --- | --- |
 | `tclsh tool/sizer.tcl tables` | Sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice at every corner and at `tt_27`, and writes the gm/ID tables into `build/tables/` |
 | `tclsh tool/sizer.tcl lookup DEVICE CORNER --l L --vds V --vsb V (--vgs V \| --gmid X)` | Prints one interpolated table row |
-| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider, the preamplifier and the comparator's switches, capacitors and latch, and writes `build/brownout/sizes.tcl`, the predictions and the sizing notes `doc/brownout/divider.md` and `doc/brownout/comparator.md` |
-| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematics and symbols of `brownout_divider`, `brownout_preamp`, `brownout_latch` and `brownout_comparator`, and the offset bench `bench_offset.sch`, into `xschem/` |
+| `tclsh tool/sizer.tcl size targets/brownout.tcl` | Sizes the divider, the preamplifier and the comparator's switches, capacitors and latch, adds the device sizes of the clock generator and the flag cell, and writes `build/brownout/sizes.tcl`, the predictions and the sizing notes `doc/brownout/divider.md` and `doc/brownout/comparator.md` |
+| `tclsh tool/sizer.tcl views targets/brownout.tcl` | Writes the xschem schematics and symbols of every cell and of the top level `brownout`, and the benches `bench_offset.sch`, `bench_clock.sch`, `bench_drop.sch`, `bench_lowrail.sch` and `bench_ramp.sch`, into `xschem/` |
 | `tclsh tool/sizer.tcl check targets/brownout.tcl` | Solves the extracted divider at every corner and trim code and compares the trip with the prediction |
 | `tclsh tool/sizer.tcl check-gm targets/brownout.tcl` (`make check-gm`) | Compares the predicted gm and gm/ID of every preamplifier transistor, and the on-resistance of the comparator's switches and of every divider switch that is on, with ngspice operating points of the netlists, the comparator's clock held in phase 1 and its latch in reset |
-| `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tool/layout/brownout_divider.tcl` | Draws the divider from the sizes file, and `tool/layout/brownout_comparator.tcl` the comparator. Both use the drawing helpers of `tool/layout/common.tcl`. |
+| `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tool/layout/brownout_divider.tcl` | Draws the divider from the sizes file. `brownout_comparator.tcl`, `brownout_clockgen.tcl` and `brownout_flag.tcl` in the same folder draw the other cells through the net-driven cell generator `tool/layout/cell.tcl`, and `brownout.tcl` places and routes the four cells into the top level. All use the drawing helpers of `tool/layout/common.tcl`. |
 | `make check-guard-ring` | Runs the guard-ring rule `rules/guard_ring.py` on the comparator's GDS |
 
 Both `size` and `views` take `--out DIR` to write their committed views elsewhere, which is how `make test` compares them with the committed copies. Every ngspice run gets its own folder under `build/runs/`.
@@ -108,6 +108,39 @@ The offset bench (`xschem/bench_offset.sch`, control script `benches/control/off
 
 A p+ substrate-tap guard ring on `vss` surrounds the comparator. `make check-guard-ring` finds the cell in the GDS and checks that the ring is closed, at least 0.5 um wide, covered by Metal1, contacted at least every 2 um and on `vss`, and that every device lies inside it.
 
+## Monitor
+
+`brownout` places the divider, the comparator, the clock generator and the flag cell side by side (8660.7 um2) and routes them on the upper metals. `vref` and `vtap` run on Metal5 above a ground plate, and the phases on Metal2 and Metal3 below it. `doc/brownout/monitor.md` describes the clock generator, the flag latch and the low-rail detector, and gives their figures.
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| `vdd`, `vss` | supply | Monitored rail, which also supplies the monitor, and ground |
+| `vref` | input | 0.6 V reference, loaded by switched capacitance and gates only |
+| `clk` | input | 1 MHz clock, 50 % duty, swinging from `vss` to `vdd` |
+| `trim[4:0]` | input | Trim code, pins `trim[4]` to `trim[0]`. Code 16 is the default, and a higher code raises the trip. |
+| `bor_n` | output | Flag, low while the rail is below the trip or below the low-rail detector's threshold. It drives 50 fF. |
+
+The trim input is a bus at the top level, so that the LEF matches a Verilog model. The divider keeps its own pins `trim0` to `trim4`.
+
+### Benches
+
+Each bench is an xschem schematic in `xschem/` with its control script from `benches/control/` in a code block. `signoff` runs them on the extracted cells.
+
+| Bench | Cell | Figure | Method |
+| --- | --- | --- | --- |
+| `clock` | `brownout_clockgen` | `gap_ns`, `width_ns` | Ten cycles of `clk` with the comparator's loads on the phases. A phase is on from the first to the last edge of its true line, its complement (and `p1a` for phase 1), and its width is the time both lines are on. |
+| `drop` | `brownout` | `assert_us` | The rail falls in 100 ns from 1.2 V, with the flag released, to 1.0, 0.9 ... 0.3 V, ending as `clk` rises, and stays there for 3 us. Each level prints the time until `bor_n` is below half the level and stays there. |
+| `lowrail` | `brownout` | `margin_mv` | Trials of one fast fall each, in a single transient that stops after every trial so that the next level can be set. The detector's threshold is bisected on its output `low`, and the highest rail at which the comparator decides wrongly (`outn` not above half the rail or `outp` not below it) on the decision after the fall, each to 3 mV. |
+| `ramp` | `brownout` | `release_v` | The rail rises from 0 V to 1.2 V in 100 us. The figure is the rail at which `bor_n` first rises above half the rail, at or above 0.3 V. |
+
+The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_0`. One `drop` run on the extracted monitor takes about 230 s and one `lowrail` run about 200 s on one core, so 40 samples of each would add some 17,000 core-seconds to every sign-off run. `doc/design_review.rst` (R9) gives the timings.
+
+The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`. With the default trapezoidal rule or the default `trtol`, a time step of about 1 ns across the edge where `pl` falls and `p1a` rises left the flag latch in its other state on some corners, which a 2 ns and a 0.2 ns step ceiling never showed. In a 6 us drop run at `ss_0`, looser tolerances asserted the flag at 1.0 V within 0.14 us, before the comparator could have decided, and with `chgtol=1e-13` the drop run at `tt_85` kept the flag released at 1.0 V.
+
+Some runs still stop with "timestep too small" on the divider node `x1_t4`, between the 8-unit and the 16-unit trim segments, and `signoff` then has no figure from them (see `signoff/pending`). With the eight rhigh units of the 8-unit segment replaced by linear resistors, a deck that stopped at 0.64 us ran on, so the kit's rhigh model takes part. Which runs stop depends on the tolerances, and a run that retries with other tolerances still logs the error, which voids it.
+
+The clock generator, the flag cell and the top level are extracted with capacitance only (`parasitics = "c"`), as the comparator is. With Magic's resistance extraction the clock bench stopped with "timestep too small" on an inner node of `q2` at 4.6 us.
+
 `doc/design_review.rst` lists the findings of the plan's reviews and what covers each one.
 
 ## Repository
@@ -120,7 +153,7 @@ A p+ substrate-tap guard ring on `vss` surrounds the comparator. `make check-gua
 | `rules/` | The guard-ring rule, a KLayout Python script |
 | `xschem/` | Generated schematics, symbols and benches, and the project's `xschemrc` |
 | `lef/` | LEF abstracts written by Magic |
-| `doc/` | Sizing notes and the design review |
+| `doc/` | Sizing notes, the monitor's description and the design review |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Tool tests, their inputs in `cases/` and planted faults in `faults/`. A test that is known to fail is named with `known_miss`, printed as a miss and kept out of the failed count. |
 
