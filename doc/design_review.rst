@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. A third reading of the changed plan gave R9 to R12. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
+The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. A third reading of the changed plan gave R9 to R12, and a reading of the simulation-cost change gave R13 to R17. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
      - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
-     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
+     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low, and the budget table in ``doc/brownout/monitor.md``, "Simulation cost", which puts the sign-off's simulations at about 13,900 core-seconds. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
    * - R2
      - Serious
      - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
@@ -72,7 +72,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The run tally's caps were below the benches' own simulated times at the plan's rate of 0.31 s per simulated microsecond, and the monitor's sign-off alone came near the CI limit.
      - The plan raised the caps, cut the monitor bench's cycles and held CI to 45 minutes on two cores. Measured on the extracted monitor, ngspice runs at about 4 to 6 s per simulated microsecond (``method=gear trtol=1``, KLU), 15 to 20 times the plan's rate, so the caps are still far too low. One ``drop`` run took 229.8 s against 10 s, one ``lowrail`` run 194.9 s against 8 s, one ``ramp`` run 384.9 s against 30 s and one ``clock`` run 14.8 s against 2 s. The mismatch rows ``deep_drop_mc`` and ``low_rail_margin_mc`` therefore run 10 samples, not 40.
-     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. CI prints every stage's time. The whole sign-off no longer fits the plan's 45 minutes on two cores, which stands as a miss of this release.
+     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for the race-free drop bench, under ``taskset -c 0,1`` with two runs on the two cores: ``drop`` 180.1 s for 33.15 us at tt_85, ``lowrail`` 210.9 s, ``ramp`` 377.1 s, ``clock`` 17.7 s and ``offset`` 5.5 s (``doc/brownout/monitor.md``, "Simulation cost"). CI prints every stage's time. The sign-off's simulations take about 116 minutes on two cores, past the 110-minute limit, which stands as a miss of this release.
    * - R10
      - Serious
      - A detector below the highest rail at which the comparator still decides correctly passes the drop bench's 100 mV grid, yet a rail that sags into the gap and stays there is decided on the comparator's own offset, 430 mV below the trip.
@@ -88,6 +88,31 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - The drop bench and the detector were noted under rows that clear without them, so S1 could look closed while it was open.
      - The locked list holds rows of their own for the detector and the drop bench, and each new row is written in the change that adds its bench.
      - ``signoff/pending`` as CI prints it. The rows ``clock_gap``, ``clock_width``, ``deep_drop``, ``deep_drop_mc``, ``low_rail_margin`` and ``low_rail_margin_mc`` came in ``signoff/brownout.toml`` with their benches, and ``unbuilt:brownout:low_rail_detector`` and ``unbuilt:brownout:drop_bench`` were dropped in the same change.
+   * - R13
+     - Serious
+     - One monitor-bench sample at 0.600 V needs 43 to 45 us of simulated time and a corner at three levels about 85 us, against the 35 us and 75 us that the budget allowed. The lowrail bench, with two recovery decisions per trial, held only about 11 trials in 35 us.
+     - The budget holds 45 us per sample, 85 us per corner and 50 us per lowrail run, and a rising trial skips its 1.0 V cycle where the previous rising trial left the flag asserted.
+     - The ``drop`` bench now simulates 33.15 us. A ``lowrail`` bench of at most 16 trials of 3 us (47.3 us at tt_85) was built and timed, but it is not in this release, because one of its runs stopped (``doc/brownout/monitor.md``, "Stopped runs"). One run of each bench is timed in ``doc/brownout/monitor.md``, "Simulation cost". The monitor bench is not built yet (``unbuilt:brownout:calibration``).
+   * - R14
+     - Serious
+     - With the drop bench at its real 41 us and the trip-per-code transient added, the budget came to about 12,000 core-seconds at 1.5 s per simulated microsecond, past the two-core limit once the builds are counted.
+     - The required rate is 1.2 s of one core per simulated microsecond, with an aim of 1 s, and the budget table holds every bench, check and fault of the sign-off.
+     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at about 3 s per simulated microsecond with the only integration setting that keeps the flag latch in its state (see "Integration method" there). This stands as a miss of the release.
+   * - R15
+     - Serious
+     - A level that starts with ``bor_n`` already low reads an assert time of zero, which passes, and a monitor-bench trial that follows a failed release compares against a trip 20 mV higher.
+     - Every figure that times or reads an assertion starts only after ``bor_n`` has been seen released, and the bench prints nothing otherwise. The comparator gets two decisions at the full rail to recover after each level.
+     - The ``drop`` bench checks the release at the start of every fall, and ``tests/test_benches.tcl`` holds it to an ideal monitor that recovers only on the second decision after the return (every level measured) and one that never recovers after the first level (no time printed, and the log names each later level). The ``lowrail`` bench still gives the comparator one decision at the full rail between trials, and the monitor bench is not built yet.
+   * - R16
+     - Serious
+     - A raced bisection trial closes the falling-trip search near 1.0875 V while the true trip is 1.0905 V, and the other integration method gives a figure only 3 mV away, inside a 5 mV agreement band.
+     - ``trip_v`` and ``hysteresis_mv`` must agree within 1 mV between ``method=gear trtol=1`` and the trapezoidal rule, and the spread counts against the trip-error budget.
+     - The comparison of integration methods at tt_85, ss_0 and ff_0 in ``doc/brownout/monitor.md`` for the drop, lowrail, ramp and clock benches. It shows the flag latch thrown by the faster settings, so the monitor bench's comparison is not yet possible. The monitor bench is not built yet.
+   * - R17
+     - Minor
+     - A step that ends 50 ns before the rising edge of ``clk`` meets a rule of 50 ns from every edge, yet phase 1 has already sampled the old rail, so a rising trial can leave the flag released and ``hysteresis_mv`` comes out near zero.
+     - Every rail change starts at least 50 ns after a rising edge of ``clk`` and ends within 150 ns of it, inside the first 150 ns of phase 1.
+     - The ``drop`` control script measures every rail change against the rising edge of ``clk`` before it on the waveforms and prints nothing when one breaks the rule. ``tests/test_benches.tcl`` refuses a fall that starts 49.25 ns after the edge, one that ends as ``clk`` rises and a return that ends 151.4 ns after the edge. The ``ramp`` bench has one slow ramp and no step. The ``lowrail`` bench still ends each fall as ``clk`` rises: a retimed version that met the rule was built, but one of its mismatch runs stopped with timestep too small, which would have left a met row unmeasured. The monitor bench is not built yet.
 
 The S2 and S3 figures were made by this run, from the project's root after ``make netlist``::
 

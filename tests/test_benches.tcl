@@ -53,11 +53,11 @@ proc bench_deck {bench cell} {
     return [join $lines "\n"]
 }
 
-# Run one bench deck
-proc bench_run {name bench cell expected} {
+# Run one bench deck, with its text changed by a string map of edits
+proc bench_run {name bench cell expected {edits {}}} {
     global folder
     set run [file join $folder $name]
-    spice::prepare $run [bench_deck $bench $cell]
+    spice::prepare $run [string map $edits [bench_deck $bench $cell]]
     return [lindex [spice::run [list $run] $expected] 0]
 }
 
@@ -207,8 +207,8 @@ expect "p2b stuck high from the ninth cycle" {
 # Ideal monitor of the drop bench
 # bor_n is the rail times a gate that releases at 2 us. At each level the gate
 # alternately falls and rises at the given times (us) after the rail starts to fall,
-# and it rises again 3.6 us after that, once the rail is back.
-proc drop_cell {timings} {
+# and it rises again at the recovery time (us), once the rail is back.
+proc drop_cell {timings {recovery 2.6}} {
     if {$timings eq "stuck"} {
         return [join [list ".subckt brownout [brownout::ports]" "Bflag bor_n vss V = 0" ".ends"] "\n"]
     }
@@ -220,7 +220,9 @@ proc drop_cell {timings} {
             lappend edges [list [expr {$start + $time * 1e3}] $level]
             set level [expr {1 - $level}]
         }
-        lappend edges [list [expr {$start + 3600}] 1]
+        if {$recovery ne "never"} {
+            lappend edges [list [expr {$start + $recovery * 1e3}] 1]
+        }
         set start [expr {$start + $xschem::drop_period * 1e9}]
     }
     return [join [list ".subckt brownout [brownout::ports]" "Vgate gate vss [unit_pwl 0 $edges]" \
@@ -230,14 +232,11 @@ proc drop_cell {timings} {
 # Run the drop bench, one word a level
 # spice::parse keeps only the last value printed under a name, so the levels are read
 # from the run's log, with high or held where the bench printed nothing.
-proc drop_figures {name timings} {
+proc drop_figures {name timings {recovery 2.6} {edits {}}} {
     global folder
-    bench_run drop_$name drop [drop_cell $timings] {assert_us}
-    set channel [open [file join $folder drop_$name ngspice.out] r]
-    set log [read $channel]
-    close $channel
+    bench_run drop_$name drop [drop_cell $timings $recovery] {assert_us} $edits
     set found {}
-    foreach line [split $log "\n"] {
+    foreach line [drop_log $name] {
         if {[regexp {^\s*assert_us\s*=\s*(\S+)\s*$} $line -> value]} {
             lappend found $value
         } elseif {[regexp {^level \S+ V: bor_n is still above half} $line]} {
@@ -249,14 +248,19 @@ proc drop_figures {name timings} {
     return $found
 }
 
-# Levels of a drop run as its log names them, with high or held where one did not assert
-proc drop_levels {name} {
+# Lines of a drop run's log
+proc drop_log {name} {
     global folder
     set channel [open [file join $folder drop_$name ngspice.out] r]
     set log [read $channel]
     close $channel
+    return [split $log "\n"]
+}
+
+# Levels of a drop run as its log names them, with high or held where one did not assert
+proc drop_levels {name} {
     set found {}
-    foreach line [split $log "\n"] {
+    foreach line [drop_log $name] {
         if {[regexp {^level \S+ V: asserted after (\S+) us} $line -> value]} {
             lappend found [format %.3g $value]
         } elseif {[regexp {^level \S+ V: bor_n is still above half} $line]} {
@@ -268,34 +272,61 @@ proc drop_levels {name} {
     return $found
 }
 
+# Rail changes that a drop run refused, as level and times
+proc drop_refusals {name} {
+    set found {}
+    foreach line [drop_log $name] {
+        if {[regexp {^level (\S+) V: a rail change runs from (\S+) ns to (\S+) ns} $line -> level begin end]} {
+            lappend found [format "%.2g %.1f %.1f" $level $begin $end]
+        }
+    }
+    return $found
+}
+
+# Move one rail change of the drop deck by a number of ns
+# The times are matched with the spaces around them, so 3.15u never matches 13.15u.
+proc drop_shift {begin end shift} {
+    set map {}
+    foreach time [list $begin $end] {
+        lappend map " [format %gu $time] " " [format %gu [expr {$time + $shift * 1e-3}]] "
+    }
+    return $map
+}
+
+# Count of refused rail changes and the first one
+proc drop_refused {name} {
+    set found [drop_refusals $name]
+    return [list [llength $found] [lindex $found 0]]
+}
+
 puts "drop bench: ideal monitors"
-expect "2.55 us at every level" {
-    near [drop_figures late [lrepeat 8 2.55]] [lrepeat 8 2.55] 0.002
-} [lrepeat 8 2.55]
+expect "1.96 us at every level" {
+    near [drop_figures late [lrepeat 8 1.96]] [lrepeat 8 1.96] 0.002
+} [lrepeat 8 1.96]
 expect "times rising with depth" {
-    near [drop_figures rising {0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.55}] {0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.55} 0.002
-} {0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.55}
+    near [drop_figures rising {0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.9}] {0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.9} 0.002
+} {0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.9}
 expect "times falling with depth" {
-    near [drop_figures falling {2.55 2.1 1.8 1.5 1.2 0.9 0.6 0.3}] {2.55 2.1 1.8 1.5 1.2 0.9 0.6 0.3} 0.002
-} {2.55 2.1 1.8 1.5 1.2 0.9 0.6 0.3}
+    near [drop_figures falling {1.9 1.5 1.3 1.1 0.9 0.7 0.5 0.3}] {1.9 1.5 1.3 1.1 0.9 0.7 0.5 0.3} 0.002
+} {1.9 1.5 1.3 1.1 0.9 0.7 0.5 0.3}
 expect "assertion during the fall" {
     near [drop_figures during_fall [lrepeat 8 0.05]] [lrepeat 8 0.05] 0.002
 } [lrepeat 8 0.05]
 expect "last assertion after a release within the level" {
-    near [drop_figures glitch [lrepeat 8 {0.5 1.0 2.0}]] [lrepeat 8 2.0] 0.002
-} [lrepeat 8 2.0]
+    near [drop_figures glitch [lrepeat 8 {0.5 1.0 1.5}]] [lrepeat 8 1.5] 0.002
+} [lrepeat 8 1.5]
 expect "last assertion after a brief late release" {
-    near [drop_figures late_glitch [lrepeat 8 {0.5 2.0 2.1}]] [lrepeat 8 2.1] 0.002
-} [lrepeat 8 2.1]
-expect "2.94 us at one level" {
-    near [drop_figures level_end_in {1 1 1 1 2.94 1 1 1}] {1 1 1 1 2.94 1 1 1} 0.002
-} {1 1 1 1 2.94 1 1 1}
-expect "2.96 us at one level, past its end, prints no time" {
-    drop_figures level_end_out {1 1 1 1 2.94 2.96 1 1}
+    near [drop_figures late_glitch [lrepeat 8 {0.5 1.5 1.6}]] [lrepeat 8 1.6] 0.002
+} [lrepeat 8 1.6]
+expect "1.99 us at one level" {
+    near [drop_figures level_end_in {1 1 1 1 1.99 1 1 1}] {1 1 1 1 1.99 1 1 1} 0.002
+} {1 1 1 1 1.99 1 1 1}
+expect "2.01 us at one level, past its end, prints no time" {
+    drop_figures level_end_out {1 1 1 1 1.99 2.01 1 1}
 } "error: *printed no value for 'assert_us'"
-expect "2.96 us at one level is named in the log" {
+expect "2.01 us at one level is named in the log" {
     drop_levels level_end_out
-} {1 1 1 1 2.94 high 1 1}
+} {1 1 1 1 1.99 high 1 1}
 expect "no assertion at 0.6 V prints no time" {
     drop_figures never_06 {1 1 1 1 {} 1 1 1}
 } "error: *printed no value for 'assert_us'"
@@ -308,12 +339,41 @@ expect "asserted before the fall to 0.3 V prints no time" {
 expect "asserted before the fall to 0.3 V is named in the log" {
     drop_levels held_03
 } {1 1 1 1 1 1 1 held}
+expect "recovery on the second decision after the return" {
+    near [drop_figures two_decisions [lrepeat 8 1] 3.96] [lrepeat 8 1] 0.002
+} [lrepeat 8 1]
+expect "no recovery after the first level prints no time" {
+    drop_figures no_recovery [lrepeat 8 1] never
+} "error: *printed no value for 'assert_us'"
+expect "no recovery after the first level is named in the log" {
+    drop_levels no_recovery
+} {1 held held held held held held held}
 expect "monitor that never asserts" {
     drop_figures never [lrepeat 8 {}]
 } "error: *printed no value for 'assert_us'"
 expect "monitor that never releases" {
     drop_figures stuck stuck
 } "error: *printed no value for 'assert_us'"
+
+puts "drop bench: rail changes against the clock"
+expect "fall starting 49.3 ns after the edge prints no time" {
+    drop_figures early_fall [lrepeat 8 1] 2.6 [drop_shift 11.15 11.25 -1]
+} "error: *printed no value for 'assert_us'"
+expect "fall starting 49.3 ns after the edge is named in the log" {
+    drop_refused early_fall
+} {1 {0.8 49.* 148.*}}
+expect "fall ending as clk rises prints no time" {
+    drop_figures fall_at_edge [lrepeat 8 1] 2.6 [drop_shift 3.15 3.25 -150]
+} "error: *printed no value for 'assert_us'"
+expect "fall ending as clk rises is named in the log" {
+    drop_refused fall_at_edge
+} {1 {1 900.* 999.*}}
+expect "return ending 151 ns after the edge prints no time" {
+    drop_figures late_return [lrepeat 8 1] 2.6 [drop_shift 29.15 29.25 1.5]
+} "error: *printed no value for 'assert_us'"
+expect "return ending 151 ns after the edge is named in the log" {
+    drop_refused late_return
+} {1 {0.4 51.* 151.*}}
 
 # Ideal monitor of the ramp bench
 # The gate toggles at each given rail level (V), which the 12 mV/us ramp reaches at

@@ -489,14 +489,16 @@ proc xschem::monitor_bench {folder name supply parameters control} {
 }
 
 # Levels of the drop bench (V) and its timing (s)
-# Each level starts from the flag released at the full rail. The rail falls in 100 ns,
-# ending as clk rises, stays low for 3 us and is back at the full rail for 2 us, which
-# releases the flag again before the next level.
+# Every rail change takes 100 ns and starts 50 ns after a rising edge of clk begins,
+# so the next decision sees a rail that was steady through both of its phases. The
+# flag has three decisions at the full rail before the first fall. Each level holds
+# for two decisions, and the full rail returns for two more before the next level.
 namespace eval xschem {
     variable drop_levels {1.0 0.9 0.8 0.7 0.6 0.5 0.4 0.3}
-    variable drop_first 3.0e-6
-    variable drop_period 5.0e-6
-    variable drop_low 3.0e-6
+    variable drop_first 3.15e-6
+    variable drop_period 4.0e-6
+    variable drop_low 2.0e-6
+    variable drop_ramp 0.1e-6
 }
 
 proc xschem::drop_bench {folder control} {
@@ -504,18 +506,20 @@ proc xschem::drop_bench {folder control} {
     variable drop_first
     variable drop_period
     variable drop_low
+    variable drop_ramp
     set points [list 0 0 0.5u "{vdd}"]
     set start $drop_first
     foreach level $drop_levels {
-        lappend points [format %gu [expr {$start * 1e6}]] "{vdd}" [format %gu [expr {($start + 0.1e-6) * 1e6}]] $level
-        lappend points [format %gu [expr {($start + $drop_low) * 1e6}]] $level \
-            [format %gu [expr {($start + $drop_low + 0.1e-6) * 1e6}]] "{vdd}"
+        foreach {time value} [list $start "{vdd}" [expr {$start + $drop_ramp}] $level \
+                [expr {$start + $drop_low}] $level [expr {$start + $drop_low + $drop_ramp}] "{vdd}"] {
+            lappend points [format %gu [expr {$time * 1e6}]] $value
+        }
         set start [expr {$start + $drop_period}]
     }
     set stop [expr {$drop_first + ([llength $drop_levels] - 1) * $drop_period + $drop_low}]
     set supply [list "Vdd vdd 0 pwl([join $points])"]
     set parameters [list level_count [llength $drop_levels] first_fall $drop_first level_period $drop_period \
-        low_time $drop_low stop_time $stop]
+        low_time $drop_low ramp_time $drop_ramp stop_time $stop]
     monitor_bench $folder drop $supply $parameters $control
 }
 

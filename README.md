@@ -129,15 +129,17 @@ Each bench is an xschem schematic in `xschem/` with its control script from `ben
 | Bench | Cell | Figure | Method |
 | --- | --- | --- | --- |
 | `clock` | `brownout_clockgen` | `gap_ns`, `width_ns` | Ten cycles of `clk` with the comparator's loads on the phases. A phase is on from the first to the last edge of its true line, its complement (and `p1a` for phase 1), and its width is the time both lines are on. |
-| `drop` | `brownout` | `assert_us` | The rail falls in 100 ns from 1.2 V, with the flag released, to 1.0, 0.9 ... 0.3 V, ending as `clk` rises, and stays there for 3 us. Each level prints the time until `bor_n` is below half the level and stays there. |
+| `drop` | `brownout` | `assert_us` | The rail falls in 100 ns from 1.2 V, with the flag released, to 1.0, 0.9 ... 0.3 V, holds each level for two decisions and returns to 1.2 V for two more. Each level prints the time from the start of the fall until `bor_n` falls through half the level for the last time before the rail returns. |
 | `lowrail` | `brownout` | `margin_mv` | Trials of one fast fall each, in a single transient that stops after every trial so that the next level can be set. The detector's threshold is bisected on its output `low`, and the highest rail at which the comparator decides wrongly (`outn` not above half the rail or `outp` not below it) on the decision after the fall, each to 3 mV. |
 | `ramp` | `brownout` | `release_v` | The rail rises from 0 V to 1.2 V in 100 us. The figure is the rail at which `bor_n` first rises above half the rail, at or above 0.3 V. |
 
-The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_0`. One `drop` run on the extracted monitor takes about 230 s and one `lowrail` run about 200 s on one core, so 40 samples of each would add some 17,000 core-seconds to every sign-off run. `doc/design_review.rst` (R9) gives the timings.
+Every rail change in the `drop` bench starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of it, so the next decision sees a rail that was steady through both of its phases. The control script measures each change against the clock on the waveforms and prints nothing when one breaks this rule. A level is timed only when `bor_n` was released as the rail started to fall, and the comparator gets two decisions at the full rail to recover after every level. The `lowrail` bench still ends each fall as `clk` rises (see `doc/brownout/monitor.md`, "Stopped runs").
 
-The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`. With the default trapezoidal rule or the default `trtol`, a time step of about 1 ns across the edge where `pl` falls and `p1a` rises left the flag latch in its other state on some corners, which a 2 ns and a 0.2 ns step ceiling never showed. In a 6 us drop run at `ss_0`, looser tolerances asserted the flag at 1.0 V within 0.14 us, before the comparator could have decided, and with `chgtol=1e-13` the drop run at `tt_85` kept the flag released at 1.0 V.
+The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_0`. `doc/brownout/monitor.md` gives the time of one run of each bench and the core-seconds of a whole sign-off.
 
-Some runs still stop with "timestep too small" on the divider node `x1_t4`, between the 8-unit and the 16-unit trim segments, and `signoff` then has no figure from them (see `signoff/pending`). With the eight rhigh units of the 8-unit segment replaced by linear resistors, a deck that stopped at 0.64 us ran on, so the kit's rhigh model takes part. Which runs stop depends on the tolerances, and a run that retries with other tolerances still logs the error, which voids it.
+The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`. With the default trapezoidal rule, or with gear and the default `trtol`, a 20 ns step ceiling lets a single time step cross a switching edge, and the Newton solution at its end can leave the flag latch in its other state. With a 0.2 ns ceiling all three settings gave the `method=gear trtol=1` result at `ff_0`. `doc/brownout/monitor.md` gives the comparison at `tt_85`, `ss_0` and `ff_0` and the runs that made it.
+
+Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and in the stopped runs that were examined no smaller step recovered. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row (see `signoff/pending`). `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
 
 The clock generator, the flag cell and the top level are extracted with capacitance only (`parasitics = "c"`), as the comparator is. With Magic's resistance extraction the clock bench stopped with "timestep too small" on an inner node of `q2` at 4.6 us.
 

@@ -50,25 +50,87 @@ The detector's node `s` sits between two PMOS of 0.15/3 um in series, gates on `
 
 The detector's static current flows through the NMOS stack while the rail is high.
 
-## Figures
-Every figure here comes from the extracted cells with `parasitics = "c"`. The sign-off report (`build/signoff/brownout/report.json` after `signoff run signoff/brownout.toml`) holds the figures of every corner and sample.
+## Bench timing
 
-The clock bench, run by `signoff sim signoff/brownout.toml clock --samples 0` on the extracted clock generator, gave these extremes over the ten corners:
+Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us.
 
-| Figure | Least | Corner | Greatest | Corner | Row |
-| --- | --- | --- | --- | --- | --- |
-| `gap_ns` | 22.6 | ff_0 | 38.8 | ss_85 | at least 5 |
-| `width_ns` | 448.2 | ss_85 | 470.1 | ff_0 | at least 400 |
+The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. A retimed version (falls 50 ns after the edge, two recovery decisions, 16 trials of 3 us, 47.3 us) was built and gave the same window at tt_85 (0.789 V, 0.469 V, 320.7 mV). Its run at ss_0 sample 6 stopped with timestep too small (see "Stopped runs"), which would have left the met row `low_rail_margin_mc` without a figure, so it is not in this release.
 
-The drop bench at ss_0, run by `signoff sim signoff/brownout.toml drop --corner ss_0 --samples 0`, asserted the flag within 1.115 us at 1.0 V, 0.9 V and 0.8 V, where the comparator decides, and within 0.14 to 0.22 us at 0.7 V down to 0.3 V, where the detector and the weak pulls act.
+## Integration method
 
-One low-rail run at tt_85 (`ngspice -b run.sp` in the folder that `signoff sim signoff/brownout.toml lowrail --corner tt_85 --samples 0` wrote) found the detector's threshold at 0.792 V and the comparator's highest wrong rail at 0.468 V, a margin of 324 mV.
+The flag's state depends on the integration method at the benches' 20 ns step ceiling. The table compares the three benches and the clock bench at tt_85, ss_0 and ff_0. The `method=gear trtol=1` column comes from `signoff sim signoff/brownout.toml drop` (and `lowrail`, `ramp`, `clock`) on the extracted cells. The other columns are the same decks with the option line changed to `option rshunt=1e12` (trapezoidal rule, default tolerances) or `option method=gear rshunt=1e12` (gear, default `trtol`), each run as `ngspice -b run.sp` in a copy of the run folder. Drop times are in us from 1.0 V down to 0.3 V, and "held" marks a level at which the flag was not released before the fall.
 
-| Bench | One run on one core | Simulated time |
+| Bench | Corner | `method=gear trtol=1` | Trapezoidal | Gear, default `trtol` |
+| --- | --- | --- | --- | --- |
+| `clock` | tt_85 | gap 33.47 ns, width 455.83 ns | 31.66 ns, 455.35 ns | not run |
+| `clock` | ss_0 | 30.00 ns, 459.32 ns | 27.51 ns, 458.33 ns | not run |
+| `clock` | ff_0 | 22.60 ns, 470.13 ns | 20.28 ns, 468.87 ns | not run |
+| `drop` | tt_85 | 0.956 0.957 0.959 0.140 0.125 0.125 0.141 0.170 | held 0.957 0.959 0.128 0.002 0.002 0.146 0.171 | 1.955 1.957 0.959 0.125 0.124 0.123 0.141 0.171 |
+| `drop` | ss_0 | 0.957 0.959 0.965 0.215 0.170 0.202 0.212 0.144 | 0.957 0.960 0.967 0.197 0.166 held 0.209 held | stopped at 0.27 us |
+| `drop` | ff_0 | stopped at 29.2 us | 1.954 1.956 0.360 held 0.108 0.108 0.119 0.132 | 0.954 1.955 0.334 0.115 0.107 0.105 0.119 0.136 |
+| `lowrail` | tt_85 | 0.7917 V, 0.4679 V, 323.8 mV | stopped at 11.2 us | stopped at 20.2 us |
+| `lowrail` | ss_0 | 0.7471 V, 0.6212 V, 125.9 mV | 0.7471 V, 0.6283 V, 118.9 mV | stopped at 32.2 us |
+| `lowrail` | ff_0 | 0.8006 V, 0.4296 V, 371.0 mV | 0.8006 V, 0.4375 V, 363.1 mV | 0.8006 V, 0.4355 V, 365.1 mV |
+| `ramp` | tt_85 | 1.1053 V | stopped at 57.2 us | not run |
+| `ramp` | ss_0 | 1.1055 V | 0.8778 V | not run |
+| `ramp` | ff_0 | 1.1053 V | stopped at 73.6 us | not run |
+
+The clock bench agrees within 3 ns. Every other bench differs. Times of one or two microseconds where `method=gear trtol=1` gives 0.96 us, levels that read held, and a release at 0.878 V all come from the flag latch changing state where no input asked it to. Node waveforms of these runs show the step in which it happens. In a trapezoidal run at tt_85 of the extracted monitor with the rail held at 1.2 V after a 0.5 us ramp (a 3.2 us deck of its own), one step of 7.7 ns across the edge where `pl` falls and `p1a` rises took `q` from 0.002 V to 0.58 V and `qb` from 1.2 V to 0.67 V while the comparator's outputs simply fell, and the trapezoidal rule's undamped ringing then carried the latch over. In a default-`trtol` gear run of the drop deck at ff_0 (an earlier state of this change, with the falls 1 ns later), one step of 1.8 ns across the same edge took `q` from 0.9 V to 0.12 V at the 0.9 V level. In both cases no input of the latch changed in a way that could move it, so the solution at the end of a step that crosses a fast edge lands in the wrong half of the bistable. The first 9.3 us of that drop deck at ff_0 was run under all three settings with a 0.2 ns step ceiling. All three asserted the flag at 8.105 us and held it, as `method=gear trtol=1` does at 20 ns, so that column is the one that is right.
+
+Three circuit changes were tried against the faster settings, each on a copy of the extracted or netlisted monitor. None kept the flag in its state at every corner, so none is in this release.
+
+| Change | Result with the faster settings |
+| --- | --- |
+| The latch takes `outp` and `outn` only during a pulse of about 4 to 9 ns that starts when the comparator resolves (NOR of the outputs, a 0.15/6 um delay inverter and a second NOR into AOI gates), so its inputs no longer change as `pl` falls | Gear with the default `trtol` threw the latch in quiet parts of the cycle at ss_0 and ss_85 (schematic netlist, 5.2 us runs). The same gating built from NANDs and inverters into the extracted monitor was thrown by the trapezoidal rule at tt_85 with no input of the latch changing at all. |
+| The hysteresis driver fed from `q` through a small inverter, on top of the gated capture, so the storage node no longer carries its Miller capacitance | Still thrown at ss_85 and ff_0 (schematic netlist) |
+| Larger MOS loads (up to 3 by 3 um) on `q` and `qb` | The extracted flag cell alone, driven by ideal comparator outputs, was still thrown at power-up at tt_85. The MOS loads have little capacitance at zero bias, where they hold the latch. |
+
+A leaner clock generator (one slow stage per gap and two inverters fewer in the `pl` and advance paths, 57 transistors in place of 75) met `clock_gap` (15.3 ns at ff_0) and `clock_width` (458.2 ns at ss_85) and ran the drop bench at tt_85 in 103.8 s in place of 127.1 s with the same figures. It was dropped, because its runs stopped more often (see below).
+
+## Stopped runs
+
+Some runs stop with "timestep too small", after which `signoff` has no figure from them. The node that ngspice names is the first unknown of its matrix that fails the convergence test, which is the first node of the netlist file. For the extracted monitor that is `x1_t4`, the first net of the divider's first device. With the netlist's lines in 36 other orders, the same stop named a different first node each time, and with the divider replaced by an ideal tap it named the clock generator's `x3_v2`. The divider and the rhigh model are therefore not the cause. A divider driven alone as in the bench never stopped in 96 runs, and the monitor with every rhigh unit replaced by a linear resistor still stopped.
+
+The stop comes from the Newton iteration right after a switching event in the comparator or the clock generator, taken with a step of 3 to 20 ns. The iteration diverges, and the solution becomes NaN (after one stop, 5221 of the 16258 Jacobian entries were NaN). The kit's PSP model has no voltage limiting, so an iterate far outside the rails gives currents of up to about 1e44 A. No smaller step recovered from a stop in any of these runs. Which runs stop depends on every detail of the netlist and the settings: a ramp that ends 1e-8 ns later, or a shunt of 1e11 ohm in place of 1e12 ohm, lets a stopping run go on. Every setting of the study above stopped some runs, `method=gear trtol=1` included.
+
+| Monitor and benches | Runs | Stopped |
 | --- | --- | --- |
-| `clock` | 14.8 s | 11.2 us |
-| `drop` | 229.8 s | 41 us |
-| `lowrail` | 194.9 s | 19 trials of 2 us |
-| `ramp` | 384.9 s | 103 us |
+| This release, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
+| This release with the retimed `lowrail` bench | 20 `lowrail` runs | ss_0 sample 6 (13.4 us) |
+| Leaner clock generator, started from 0 V | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | 8: `drop` at ff_0 and fs_0, `lowrail` at ff_0, tt_0 and ss_0 samples 1 and 9, `ramp` at sf_0 and ss_85 |
+| Leaner clock generator, started from the operating point at the full rail | the first 12 `lowrail` runs | ff_0 (42.1 us) |
 
-Each time is one run under `taskset -c 0,1` (drop and ramp under `taskset -c 4,5`), with other jobs on the other cores. ngspice spends most of it in the device models, at about 4 to 6 s per simulated microsecond.
+`tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop: the extracted comparator and clock generator with an ideal tap at ss_0, gear with the default `trtol`. It stops at 0.2823 us, and `tests/test_stop_case.tcl` runs it. The stop is on a knife edge, so the deck may run on with another ngspice or KLU build.
+
+The rows that a stopped run leaves without a figure stay in `signoff/pending`, and a row that is met can lose its figure after any change of the monitor. Starting the benches from the operating point at the full rail and the sparse solver were tried and do not prevent it. A shunt of 1e11 ohm let the examined stop go on, but it moves the tap at code 16 by 0.37 to 0.61 mV, so it is not used.
+
+## Figures
+
+Every figure here comes from the extracted cells with `parasitics = "c"` and `method=gear trtol=1`.
+
+| Bench | Figure | Result | Run |
+| --- | --- | --- | --- |
+| `clock` | `gap_ns` | least 22.6 ns at ff_0, greatest 38.8 ns at ss_85 | `signoff sim signoff/brownout.toml clock --samples 0`, previous release, same cell and bench |
+| `clock` | `width_ns` | least 448.2 ns at ss_85 | the same |
+| `drop` | `assert_us` | every level asserted at 8 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.966 us, the worst 0.9649 us at 0.8 V at ss_0 and 0.9657 us at 0.8 V at sample 6. The levels that the detector asserts took 0.10 to 0.22 us. The runs at ff_0 and sf_0 stopped. | `signoff sim signoff/brownout.toml drop` |
+| `lowrail` | `margin_mv` | 125.9 mV at ss_0, 323.8 mV at tt_85, 371.0 mV at ff_0 | the `method=gear trtol=1` column above, the same figures as the previous release's sign-off |
+| `ramp` | `release_v` | 1.1053 V at tt_85 and ff_0, 1.1055 V at ss_0 | the same |
+
+The comparator's levels now assert about 0.96 us after the fall starts, against 1.105 us before, because the fall ends 150 ns after a rising edge of `clk` and the decision one cycle later sees it.
+
+## Simulation cost
+
+Each time below is the user time of one `ngspice -b run.sp` under `taskset -c 0,1`, in a copy of the run folder that `signoff sim signoff/brownout.toml BENCH --corner CORNER --samples 0` wrote, with two such runs at a time on the two cores and nothing else on them. The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench at the ten corners, and `flying_cap_10f` runs the offset bench over the 40 samples.
+
+| Bench | Runs per sign-off | Simulated per run | One run at tt_85 | One run at ss_0 | Core-seconds per sign-off |
+| --- | --- | --- | --- | --- | --- |
+| `drop` | 30 (10 corners, 10 samples, 10 for the fault) | 33.15 us | 180.1 s | 179.7 s | 5,400 |
+| `lowrail` | 20 (10 corners, 10 samples) | 38.35 us | 210.9 s | 206.7 s | 4,180 |
+| `ramp` | 10 | 103 us | 377.1 s | 350.7 s | 3,640 |
+| `clock` | 10 | 11.2 us | 17.7 s | 16.3 s | 170 |
+| `offset` | 90 (10 corners, 40 samples, 40 for the fault) | 5.7 us (10 trials of 570 ns) | 5.5 s | 6.1 s | 520 |
+| Total | | | | | 13,910 |
+
+On two cores the sign-off's simulations alone take about 116 minutes, past CI's two-core limit of 110 minutes before the builds are counted. On eight cores they take about 29 minutes.
+
+The extracted monitor runs at 5.4 s of one core per simulated microsecond in the drop bench at tt_85 and ss_0 (6.4 s/us at ff_0, over the 29.2 us before its run stopped), against the required 1.2 s and the aim of 1 s. The drop deck of the previous release ran at 4.95 s/us at tt_85, 4.69 s/us at ss_0 and 5.13 s/us at ff_0 in the same conditions (203.1 s, 192.5 s and 210.5 s for 41 us). The new deck spends more of its time on rail changes, two in every 4 us against two in every 5 us. The leaner clock generator gained 18 % at tt_85 and the faster integration settings a factor of 2 to 3, but neither can be used (see "Integration method" and "Stopped runs"), so the rate stands as a miss of this release.
