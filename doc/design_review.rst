@@ -56,7 +56,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The flag is released at 1.2 V and the rail drops to 0.7 V within one clock period. Below about 1.07 V the comparator has no headroom and its switches barely conduct, so the latch gets no useful signal and the SR latch can keep the flag released. The weak pull settles power-up only.
      - A coarse low-rail detector forces the SR latch asserted wherever the comparator is not valid. A bench drops the rail fast from 1.2 V to several levels down to 0.3 V, with mismatch samples.
-     - The low-rail detector in ``brownout_flag`` (``tool/flag.tcl``). The ``drop`` bench (``xschem/bench_drop.sch`` with ``benches/control/drop.ctl``) falls from 1.2 V to each of 1.0 V down to 0.3 V on the extracted monitor, rows ``deep_drop`` at every corner and ``deep_drop_mc`` over mismatch at ``ss_0``. The ``[[fault]]`` entry ``no_low_rail_guard`` applies ``tests/faults/no_low_rail_guard.patch``, which disconnects the detector from the latch, and ``spec:deep_drop`` must fail. The window rule is R10's. ``tests/test_benches.tcl`` runs the bench's own deck on ideal monitors of known timing.
+     - The low-rail detector in ``brownout_flag`` (``tool/flag.tcl``). The ``drop`` bench (``xschem/bench_drop.sch`` with ``benches/control/drop.ctl``) falls from 1.2 V to each of 1.0 V down to 0.3 V on the extracted monitor, rows ``deep_drop`` at every corner and ``deep_drop_mc`` over mismatch at ``ss_0``. The ``[[fault]]`` entry ``no_low_rail_guard`` applies ``tests/faults/no_low_rail_guard.patch``, which disconnects the detector from the latch, and ``spec:deep_drop_mc`` must fail. Under the fault the run at ss_0 sample 3 leaves ``bor_n`` above half the rail at the end of the 0.6 V level and prints no time (``signoff sim signoff/brownout.toml drop --corner ss_0 --samples 10`` on a copy with the patch applied). The window rule is R10's. ``tests/test_benches.tcl`` runs the bench's own deck on ideal monitors of known timing.
    * - S2
      - Serious
      - The calibration sets the SR latch by an initial condition before each trial, which a user cannot do. On a chip the flag stays asserted from the last trial and shorts the hysteresis segment. At ``vref`` = 0.615 V and tt_85 the schematic divider gives code 16 a falling trip of 1.1069 V, and code 8 a falling trip of 1.0762 V but a rising trip of 1.0949 V, so with the rail at 1.08 V the code-8 trial reads asserted and the search walks down to a code whose trip lies below 1.07 V.

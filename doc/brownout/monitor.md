@@ -75,7 +75,7 @@ The flag's state depends on the integration method at the benches' 20 ns step ce
 | `ramp` | ss_0 | 1.1055 V | 0.8778 V | not run |
 | `ramp` | ff_0 | 1.1053 V | stopped at 73.6 us | not run |
 
-The clock bench agrees within 3 ns. Every other bench differs. Times of one or two microseconds where `method=gear trtol=1` gives 0.96 us, levels that read held, and a release at 0.878 V all come from the flag latch changing state where no input asked it to. Node waveforms of these runs show the step in which it happens. In a trapezoidal run at tt_85 of the extracted monitor with the rail held at 1.2 V after a 0.5 us ramp (a 3.2 us deck of its own), one step of 7.7 ns across the edge where `pl` falls and `p1a` rises took `q` from 0.002 V to 0.58 V and `qb` from 1.2 V to 0.67 V while the comparator's outputs simply fell, and the trapezoidal rule's undamped ringing then carried the latch over. In a default-`trtol` gear run of the drop deck at ff_0 (an earlier state of this change, with the falls 1 ns later), one step of 1.8 ns across the same edge took `q` from 0.9 V to 0.12 V at the 0.9 V level. In both cases no input of the latch changed in a way that could move it, so the solution at the end of a step that crosses a fast edge lands in the wrong half of the bistable. The first 9.3 us of that drop deck at ff_0 was run under all three settings with a 0.2 ns step ceiling. All three asserted the flag at 8.105 us and held it, as `method=gear trtol=1` does at 20 ns, so that column is the one that is right.
+The clock bench agrees within 3 ns. Every other bench differs. Times of one or two microseconds where `method=gear trtol=1` gives 0.96 us, levels that read held, and a release at 0.878 V all come from the flag latch changing state where no input asked it to. Node waveforms of these runs show the step in which it happens. In a trapezoidal run at tt_85 of the extracted monitor with the rail held at 1.2 V after a 0.5 us ramp (a 3.2 us deck of its own), one step of 7.7 ns across the edge where `pl` falls and `p1a` rises took `q` from 0.002 V to 0.58 V and `qb` from 1.2 V to 0.67 V while the comparator's `outp` fell as its latch reset, and the trapezoidal rule's undamped ringing then carried the latch over. In a default-`trtol` gear run of the drop deck at ff_0 (an earlier state of this change, with the falls 1 ns later), one step of 1.8 ns across the same edge took `q` from 0.9 V to 0.12 V at the 0.9 V level. In both cases no input of the latch changed in a way that could move it, so the solution at the end of a step that crosses a fast edge lands in the wrong half of the bistable. The first 9.3 us of that drop deck at ff_0 was run under all three settings with a 0.2 ns step ceiling. All three asserted the flag at 8.105 us and held it, as `method=gear trtol=1` does at 20 ns, so that column is the one that is right.
 
 Three circuit changes were tried against the faster settings, each on a copy of the extracted or netlisted monitor. None kept the flag in its state at every corner, so none is in this release.
 
@@ -85,7 +85,7 @@ Three circuit changes were tried against the faster settings, each on a copy of 
 | The hysteresis driver fed from `q` through a small inverter, on top of the gated capture, so the storage node no longer carries its Miller capacitance | Still thrown at ss_85 and ff_0 (schematic netlist) |
 | Larger MOS loads (up to 3 by 3 um) on `q` and `qb` | The extracted flag cell alone, driven by ideal comparator outputs, was still thrown at power-up at tt_85. The MOS loads have little capacitance at zero bias, where they hold the latch. |
 
-A leaner clock generator (one slow stage per gap and two inverters fewer in the `pl` and advance paths, 57 transistors in place of 75) met `clock_gap` (15.3 ns at ff_0) and `clock_width` (458.2 ns at ss_85) and ran the drop bench at tt_85 in 103.8 s in place of 127.1 s with the same figures. It was dropped, because its runs stopped more often (see below).
+A leaner clock generator (one slow stage per gap and two inverters fewer in the `pl` and advance paths, 57 transistors in place of 75) met `clock_gap` (15.3 ns at ff_0) and `clock_width` (458.2 ns at ss_85) and ran the drop bench (an earlier state of this change) at tt_85 in 103.8 s in place of 127.1 s, with every level within 2 ns of the other's. It was dropped, because its runs stopped more often (see below).
 
 ## Stopped runs
 
