@@ -16,7 +16,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
      - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
-     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low, and the budget table in ``doc/brownout/monitor.md``, "Simulation cost", which puts the sign-off's simulations at about 13,900 core-seconds. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
+     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low, and the budget table in ``doc/brownout/monitor.md``, "Simulation cost", which puts the sign-off's simulations at about 14,300 core-seconds. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
    * - R2
      - Serious
      - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
@@ -72,7 +72,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The run tally's caps were below the benches' own simulated times at the plan's rate of 0.31 s per simulated microsecond, and the monitor's sign-off alone came near the CI limit.
      - The plan raised the caps, cut the monitor bench's cycles and held CI to 45 minutes on two cores. Measured on the extracted monitor, ngspice runs at about 4 to 6 s per simulated microsecond (``method=gear trtol=1``, KLU), 15 to 20 times the plan's rate, so the caps are still far too low. One ``drop`` run took 229.8 s against 10 s, one ``lowrail`` run 194.9 s against 8 s, one ``ramp`` run 384.9 s against 30 s and one ``clock`` run 14.8 s against 2 s. The mismatch rows ``deep_drop_mc`` and ``low_rail_margin_mc`` therefore run 10 samples, not 40.
-     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for the race-free drop bench, under ``taskset -c 0,1`` with two runs on the two cores: ``drop`` 180.1 s for 33.15 us at tt_85, ``lowrail`` 210.9 s, ``ramp`` 377.1 s, ``clock`` 17.7 s and ``offset`` 5.5 s (``doc/brownout/monitor.md``, "Simulation cost"). CI prints every stage's time. The sign-off's simulations take about 116 minutes on two cores, past the 110-minute limit, which stands as a miss of this release.
+     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for the race-free drop bench, under ``taskset -c 0,1`` with two runs on the two cores: ``drop`` 180.1 s for 33.15 us at tt_85 (192.4 s with its 5 ns step ceiling, on cores 1 and 2), ``lowrail`` 210.9 s, ``ramp`` 377.1 s, ``clock`` 17.7 s and ``offset`` 5.5 s (``doc/brownout/monitor.md``, "Simulation cost"). CI prints every stage's time. The sign-off's simulations take about 133 minutes on two cores, 32 of them in the faults stage, whose ten ``drop`` runs ``signoff`` runs one after another. That is past the 110-minute limit and stands as a miss of this release.
    * - R10
      - Serious
      - A detector below the highest rail at which the comparator still decides correctly passes the drop bench's 100 mV grid, yet a rail that sags into the gap and stays there is decided on the comparator's own offset, 430 mV below the trip.
@@ -97,7 +97,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - With the drop bench at its real 41 us and the trip-per-code transient added, the budget came to about 12,000 core-seconds at 1.5 s per simulated microsecond, past the two-core limit once the builds are counted.
      - The required rate is 1.2 s of one core per simulated microsecond, with an aim of 1 s, and the budget table holds every bench, check and fault of the sign-off.
-     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at about 3 s per simulated microsecond with the only integration setting that keeps the flag latch in its state (see "Integration method" there). This stands as a miss of the release.
+     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at 5.8 s per simulated microsecond at tt_85 and ss_0 and 6.0 s at ff_0 with ``method=gear trtol=1`` and the ``drop`` bench's 5 ns step ceiling. With ideal phase sources in place of the clock generator the same deck ran at 1.33 s/us, so the generator causes most of the cost ("Where the time goes" there). This stands as a miss of the release.
    * - R15
      - Serious
      - A level that starts with ``bor_n`` already low reads an assert time of zero, which passes, and a monitor-bench trial that follows a failed release compares against a trip 20 mV higher.
@@ -107,7 +107,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A raced bisection trial closes the falling-trip search near 1.0875 V while the true trip is 1.0905 V, and the other integration method gives a figure only 3 mV away, inside a 5 mV agreement band.
      - ``trip_v`` and ``hysteresis_mv`` must agree within 1 mV between ``method=gear trtol=1`` and the trapezoidal rule, and the spread counts against the trip-error budget.
-     - The comparison of integration methods at tt_85, ss_0 and ff_0 in ``doc/brownout/monitor.md`` for the drop, lowrail, ramp and clock benches. It shows the flag latch thrown by the faster settings, so the monitor bench's comparison is not yet possible. The monitor bench is not built yet.
+     - The comparison of integration methods at tt_85, ss_0 and ff_0 in ``doc/brownout/monitor.md`` for the drop, lowrail, ramp and clock benches. It shows the flag latch thrown by the faster settings, so the monitor bench's comparison is not yet possible. The study with ideal phase sources there (``tests/cases/clock_study/``) finds the comparator's decisions unchanged and the flag thrown only where the end of the latch phase falls inside a long step. The monitor bench is not built yet.
    * - R17
      - Minor
      - A step that ends 50 ns before the rising edge of ``clk`` meets a rule of 50 ns from every edge, yet phase 1 has already sampled the old rail, so a rising trial can leave the flag released and ``hysteresis_mv`` comes out near zero.

@@ -4,8 +4,10 @@ set num_threads=1
 
 * Integrate with gear and tight error checks, which keep the flag latch in its state
 * across the phase edges
+* The 5 ns step ceiling keeps ngspice from crossing the clock generator's delayed edges in
+* one long step. With 20 ns, the runs at ff_0 and sf_0 stopped with timestep too small.
 option method=gear trtol=1 rshunt=1e12
-tran 1n $&stop_time 0 20n uic
+tran 1n $&stop_time 0 5n uic
 let finished = time[length(time) - 1]
 
 * Judge nothing when the transient stopped early

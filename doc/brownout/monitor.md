@@ -52,13 +52,13 @@ The detector's static current flows through the NMOS stack while the rail is hig
 
 ## Bench timing
 
-Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us.
+Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us with a 5 ns step ceiling, where the other benches use 20 ns (see "Stopped runs").
 
 The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. A retimed version (falls 50 ns after the edge, two recovery decisions, 16 trials of 3 us, 47.3 us) was built and gave the same window at tt_85 (0.789 V, 0.469 V, 320.7 mV). Its run at ss_0 sample 6 stopped with timestep too small (see "Stopped runs"), which would have left the met row `low_rail_margin_mc` without a figure, so it is not in this release.
 
 ## Integration method
 
-The flag's state depends on the integration method at the benches' 20 ns step ceiling. The table compares the three benches and the clock bench at tt_85, ss_0 and ff_0. The `method=gear trtol=1` column comes from `signoff sim signoff/brownout.toml drop` (and `lowrail`, `ramp`, `clock`) on the extracted cells. The other columns are the same decks with the option line changed to `option rshunt=1e12` (trapezoidal rule, default tolerances) or `option method=gear rshunt=1e12` (gear, default `trtol`), each run as `ngspice -b run.sp` in a copy of the run folder. Drop times are in us from 1.0 V down to 0.3 V, and "held" marks a level at which the flag was not released before the fall.
+The flag's state depends on the integration method at the benches' 20 ns step ceiling. The table was made with that ceiling in every bench, before the `drop` bench moved to 5 ns (see "Stopped runs"). It compares the three benches and the clock bench at tt_85, ss_0 and ff_0. The `method=gear trtol=1` column comes from `signoff sim signoff/brownout.toml drop` (and `lowrail`, `ramp`, `clock`) on the extracted cells. The other columns are the same decks with the option line changed to `option rshunt=1e12` (trapezoidal rule, default tolerances) or `option method=gear rshunt=1e12` (gear, default `trtol`), each run as `ngspice -b run.sp` in a copy of the run folder. Drop times are in us from 1.0 V down to 0.3 V, and "held" marks a level at which the flag was not released before the fall.
 
 | Bench | Corner | `method=gear trtol=1` | Trapezoidal | Gear, default `trtol` |
 | --- | --- | --- | --- | --- |
@@ -87,6 +87,25 @@ Three circuit changes were tried against the faster settings, each on a copy of 
 
 A leaner clock generator (one slow stage per gap and two inverters fewer in the `pl` and advance paths, 57 transistors in place of 75) met `clock_gap` (15.3 ns at ff_0) and `clock_width` (458.2 ns at ss_85) and ran the drop bench (an earlier state of this change) at tt_85 in 103.8 s in place of 127.1 s, with every level within 2 ns of the other's. It was dropped, because its runs stopped more often (see below).
 
+### The edge that throws the flag
+
+The clock generator's 75 transistors and its wiring capacitors were then taken out of the extracted monitor, and six ideal sources drove the phases at the edge times that the clock bench measures at tt_85. The deck was the first 8 us of the `drop` deck that `signoff sim` writes: three decisions at 1.2 V, the 1.0 V level and the return to 1.2 V. `tests/cases/clock_study/run_study.py` builds each case from a `drop` run folder and prints the comparator's decision 30 ns after each rising edge of `clk` and the flag 400 ns after it. The table gives the flag at the first seven edges (1 for asserted). With `method=gear trtol=1`, `ideal_phases.spice` and `smooth_phases.spice` both gave 1001100 at tt_85 and ss_0 and 0001100 at ff_0, which is the reference.
+
+| Phase sources in `tests/cases/clock_study/` | Corner | Trapezoidal | Gear, default `trtol` |
+| --- | --- | --- | --- |
+| `ideal_phases.spice`, every edge on a source breakpoint | tt_85, ss_0, ff_0 | as reference | as reference |
+| `smooth_phases.spice`, the four edges that end a gap (`pl` falling, `p1a` and `p1` rising, `p2` rising) inside a time step | tt_85 | 1101100 | 1011100 |
+| | ss_0 | 0000000 | as reference |
+| | ff_0 | as reference | as reference |
+| `smooth_latch_end.spice`, only `pl` falling and `p1a` and `p1` rising inside a step | tt_85 | as reference | 1011100 |
+| | ss_0 | 0000000 | as reference |
+| | ff_0 | as reference | 0011101 |
+| `smooth_phase2_start.spice`, only `p2` rising inside a step | tt_85, ss_0, ff_0 | as reference | as reference |
+
+Where the decisions were recorded (every run but the six of `smooth_phases.spice` with the faster settings), the comparator decided the same at every cycle as in the reference. Only the flag latch differs, and only when the end of the latch phase falls inside a step. In the trapezoidal run of `smooth_latch_end.spice` at ss_0, `q` had been set to 1.0 V by the decision at 4.1 us. The next step ran from 4.1331 us to 4.1410 us (7.9 ns) and crossed `pl` falling, `p1a` and `p1` rising and `outn` returning to ground. At its end `q` stood at 0.35 V, between the latch's two states, and it fell to ground within the next 1 ns, so the flag released at the 1.0 V level. The clock generator's delay stages end the latch phase at a time that no source breakpoint marks, so ngspice reaches that edge with whatever step the quiet part of the gap allowed, up to several nanoseconds, and the solution at the end of that step can settle between the latch's states.
+
+Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85). The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
+
 ## Stopped runs
 
 Some runs stop with "timestep too small", after which `signoff` has no figure from them. The node that ngspice names is the first unknown of its matrix that fails the convergence test, which is the first node of the netlist file. For the extracted monitor that is `x1_t4`, the first net of the divider's first device. With the netlist's lines in 36 other orders, the same stop named a different first node each time, and with the divider replaced by an ideal tap it named the clock generator's `x3_v2`. The divider and the rhigh model are therefore not the cause. A divider driven alone as in the bench never stopped in 96 runs, and the monitor with every rhigh unit replaced by a linear resistor still stopped.
@@ -95,12 +114,21 @@ The stop comes from the Newton iteration right after a switching event in the co
 
 | Monitor and benches | Runs | Stopped |
 | --- | --- | --- |
-| This release, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
+| This release with the 20 ns ceiling, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
 | This release with the retimed `lowrail` bench | 20 `lowrail` runs | ss_0 sample 6 (13.4 us) |
-| Leaner clock generator, started from 0 V | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | 8: `drop` at ff_0 and fs_0, `lowrail` at ff_0, tt_0 and ss_0 samples 1 and 9, `ramp` at sf_0 and ss_85 |
-| Leaner clock generator, started from the operating point at the full rail | the first 12 `lowrail` runs | ff_0 (42.1 us) |
+| The 57-transistor leaner clock generator, started from 0 V | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | 8: `drop` at ff_0 and fs_0, `lowrail` at ff_0, tt_0 and ss_0 samples 1 and 9, `ramp` at sf_0 and ss_85 |
+| The 57-transistor leaner clock generator, started from the operating point at the full rail | the first 12 `lowrail` runs | ff_0 (42.1 us) |
+| This release, `method=gear trtol=3` in place of `trtol=1`, 20 ns ceiling | the first 17 of signoff's `ramp` and `lowrail` runs | 3: `ramp` at fs_85 (67.2 us) and tt_0 (80.1 us), `lowrail` at ss_0 sample 3 (9.3 us) |
+| The 56-transistor clock generator of "Integration method", 20 ns ceiling | the first 9 of signoff's `ramp` and `lowrail` runs | 4: `ramp` at sf_85 (52.2 us), ff_85 (88.1 us) and tt_0 (63.1 us), `lowrail` at fs_85 (2.1 us) |
+| This release, 10 ns step ceiling | the first 8 us of the `drop` deck at tt_85 | stopped at 3.13 us |
+| This release, 1 ns step ceiling | the first 13.2 us of the `drop` deck at ff_85 | stopped at 6.13 us |
+| This release, 5 ns step ceiling, `method=gear trtol=1` | 20 `drop` runs and the 10 runs of the `no_low_rail_guard` fault | none |
 
 `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop: the extracted comparator and clock generator with an ideal tap at ss_0, gear with the default `trtol`. It stops at 0.2823 us, and `tests/test_stop_case.tcl` runs it. The stop is on a knife edge, so the deck may run on with another ngspice or KLU build.
+
+A run stops when a long step crosses a switching event that no source breakpoint marks, which is also what throws the flag (see "Integration method"). A looser `trtol` lets the steps grow longer and stopped more runs. The `drop` bench therefore runs with a 5 ns step ceiling. Every one of its 20 runs and of the fault's 10 runs then finished, ff_0 and sf_0 included. The levels that the comparator asserts agree with the 20 ns runs within 0.1 ns. The first level that the detector asserts at a corner moved by up to 23.6 ns (0.1436 us at 20 ns and 0.1672 us at 5 ns, 0.8 V at ff_85), because the detector's node crosses its threshold slowly at that level. The first 13.2 us of the ff_85 deck with a 2 ns ceiling gave 0.1674 us for that level, so the 5 ns figure is the right one. Under the fault the 0.5 V level moved by up to 19.6 ns. Every such time stays below 0.25 us, against the row's 2.5 us. A 5 ns run costs 7 % more than a 20 ns run (see "Simulation cost").
+
+The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. The `lowrail` and `ramp` benches keep the 20 ns ceiling, with which none of their 30 runs stops, because any change of their decks reshuffles which runs stop.
 
 The rows that a stopped run leaves without a figure stay in `signoff/pending`, and a row that is met can lose its figure after any change of the monitor. Starting the benches from the operating point at the full rail and the sparse solver were tried and do not prevent it. A shunt of 1e11 ohm let the examined stop go on, but it moves the tap at code 16 by 0.37 to 0.61 mV, so it is not used.
 
@@ -112,7 +140,7 @@ Every figure here comes from the extracted cells with `parasitics = "c"` and `me
 | --- | --- | --- | --- |
 | `clock` | `gap_ns` | least 22.6 ns at ff_0, greatest 38.8 ns at ss_85 | `signoff sim signoff/brownout.toml clock --samples 0`, previous release, same cell and bench |
 | `clock` | `width_ns` | least 448.2 ns at ss_85 | the same |
-| `drop` | `assert_us` | every level asserted at 8 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.966 us, the worst 0.9649 us at 0.8 V at ss_0 and 0.9657 us at 0.8 V at sample 6. The levels that the detector asserts took 0.10 to 0.22 us. The runs at ff_0 and sf_0 stopped. | `signoff sim signoff/brownout.toml drop` |
+| `drop` | `assert_us` | every level asserted at all 10 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.967 us, the worst 0.9665 us at 0.7 V at sf_0 and 0.9657 us at 0.8 V at sample 6. The levels that the detector asserts took 0.101 to 0.376 us, the longest at 0.8 V at ff_0, just below the detector's threshold. | the decks of `signoff sim signoff/brownout.toml drop` with the 5 ns ceiling, each run as `ngspice -b run.sp` in a copy of its run folder |
 | `lowrail` | `margin_mv` | 125.9 mV at ss_0, 323.8 mV at tt_85, 371.0 mV at ff_0 | the `method=gear trtol=1` column above, the same figures as the previous release's sign-off |
 | `ramp` | `release_v` | 1.1053 V at tt_85 and ff_0, 1.1055 V at ss_0 | the same |
 
@@ -120,17 +148,26 @@ The comparator's levels now assert about 0.96 us after the fall starts, against 
 
 ## Simulation cost
 
-Each time below is the user time of one `ngspice -b run.sp` under `taskset -c 0,1`, in a copy of the run folder that `signoff sim signoff/brownout.toml BENCH --corner CORNER --samples 0` wrote, with two such runs at a time on the two cores and nothing else on them. The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench at the ten corners, and `flying_cap_10f` runs the offset bench over the 40 samples.
+Each time below is the user time of one `ngspice -b run.sp` under `taskset -c 0,1`, in a copy of the run folder that `signoff sim signoff/brownout.toml BENCH --corner CORNER --samples 0` wrote, with two such runs at a time on the two cores and nothing else on them. The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench over the ten samples at ss_0, and `flying_cap_10f` runs the offset bench over the 40 samples.
 
 | Bench | Runs per sign-off | Simulated per run | One run at tt_85 | One run at ss_0 | Core-seconds per sign-off |
 | --- | --- | --- | --- | --- | --- |
-| `drop` | 30 (10 corners, 10 samples, 10 for the fault) | 33.15 us | 180.1 s | 179.7 s | 5,400 |
+| `drop` | 30 (10 corners, 10 samples, 10 for the fault) | 33.15 us | 192.4 s | 192.8 s | 5,780 |
 | `lowrail` | 20 (10 corners, 10 samples) | 38.35 us | 210.9 s | 206.7 s | 4,180 |
 | `ramp` | 10 | 103 us | 377.1 s | 350.7 s | 3,640 |
 | `clock` | 10 | 11.2 us | 17.7 s | 16.3 s | 170 |
 | `offset` | 90 (10 corners, 40 samples, 40 for the fault) | 5.7 us (10 trials of 570 ns) | 5.5 s | 6.1 s | 520 |
-| Total | | | | | 13,910 |
+| Total | | | | | 14,290 |
 
-On two cores the sign-off's simulations alone take about 116 minutes, past CI's two-core limit of 110 minutes before the builds are counted. On eight cores they take about 29 minutes.
+The `drop` times are for its 5 ns step ceiling, two runs at a time on cores 1 and 2. The same decks with the 20 ns ceiling took 180.1 s and 179.7 s.
 
-The extracted monitor runs at 5.4 s of one core per simulated microsecond in the drop bench at tt_85 and ss_0 (6.4 s/us at ff_0, over the 29.2 us before its run stopped), against the required 1.2 s and the aim of 1 s. The drop deck of the previous release ran at 4.95 s/us at tt_85, 4.69 s/us at ss_0 and 5.13 s/us at ff_0 in the same conditions (203.1 s, 192.5 s and 210.5 s for 41 us). The new deck spends more of its time on rail changes, two in every 4 us against two in every 5 us. The leaner clock generator gained 18 % at tt_85 and the faster integration settings a factor of 2 to 3, but neither can be used (see "Integration method" and "Stopped runs"), so the rate stands as a miss of this release.
+On two cores the sign-off's simulations take about 133 minutes, past CI's two-core limit of 110 minutes before the builds are counted. The 110 runs of the rows need 12,130 core-seconds, 101 minutes on two cores, and the faults stage about 32 minutes more, because `signoff` runs the ten `drop` runs of `no_low_rail_guard` one after another. That stage does not shrink with more cores: in the last CI run on eight cores it took 1747 s, 1677 s of them for those ten runs.
+
+The extracted monitor runs at 5.80 s of one core per simulated microsecond in the drop bench at tt_85, 5.82 s/us at ss_0 and 6.00 s/us at ff_0 (199.0 s), against the required 1.2 s and the aim of 1 s. With the 20 ns ceiling it ran at 5.43 s/us at tt_85 and 5.42 s/us at ss_0, and the ff_0 run stopped. The drop deck of the previous release ran at 4.95 s/us at tt_85, 4.69 s/us at ss_0 and 5.13 s/us at ff_0 in the same conditions (203.1 s, 192.5 s and 210.5 s for 41 us), because it spent less of its time on rail changes, two in every 5 us against two in every 4 us. The rate stands as a miss of this release. The clock generator causes most of it (see below), and the leaner generators and faster integration settings that were tried stopped runs or threw the flag (see "Integration method" and "Stopped runs").
+
+### Where the time goes
+
+The clock generator sets the monitor's time steps. The first 8 us of the `drop` deck at tt_85 with the 20 ns ceiling (three decisions at 1.2 V, the 1.0 V level and its return) took 46.6 s of user time on one core with nothing else on it, for 3128 accepted and 1192 rejected time points and 17,303 Newton iterations. 32.6 s of it went to loading the devices and 8.0 s to factoring. The clock bench alone takes about 400 accepted points per cycle, nearly all in the 80 ns after each edge of `clk`, and the monitor about 390. With the clock generator replaced by `tests/cases/clock_study/ideal_phases.spice` (see "Integration method"), the same deck took 10.6 s (1.33 s/us), for 2313 accepted and 255 rejected points and 7771 iterations, and 9.9 s under the trapezoidal rule. The clock generator's 75 transistors cost about half of every Newton iteration, and the generator causes most of the rejected steps, each of which costs another solve.
+
+Looser settings gain less than the clock generator costs. The same 8 us deck, seven runs at a time on seven cores, took 59.4 s with `trtol=1`, 51.6 s with 2, 47.8 s with 3, 46.6 s with 4 and 36.7 s with 5, and `trtol=5` already changed the flag at the first edge. With the 54-transistor generator of "Integration method" as a schematic netlist, the deck took 41.3 s under the same load.
+
