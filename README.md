@@ -139,7 +139,7 @@ The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_
 
 The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`, with a step ceiling of 5 ns in the `drop` bench and 20 ns in the others. With the default trapezoidal rule, or with gear and the default `trtol`, a 20 ns ceiling lets a single time step cross the edge where the clock generator ends the latch phase, and the Newton solution at its end can leave the flag latch between its states, after which it settles in the wrong one. With ideal phase sources whose edges sit on source breakpoints, all three settings gave the same flag at `tt_85`, `ss_0` and `ff_0`. `doc/brownout/monitor.md` gives the comparisons and the runs that made them, and `tests/cases/clock_study/` holds the study's phase sources and the script that runs them.
 
-Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and in the stopped runs that were examined no smaller step recovered. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped; with 5 ns all 30 runs of the bench and its fault finish. `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
+Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and in the stopped runs that were examined no smaller step recovered. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped, and with 5 ns all 30 runs of the bench and its fault finish. The `ramp` run at `sf_85` stops at 77.1 us, which leaves the stretch row `ramp`, printed only, without that corner's figure. `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
 
 The clock generator, the flag cell and the top level are extracted with capacitance only (`parasitics = "c"`), as the comparator is. With Magic's resistance extraction the clock bench stopped with "timestep too small" on an inner node of `q2` at 4.6 us.
 

@@ -104,7 +104,7 @@ The clock generator's 75 transistors and its wiring capacitors were then taken o
 
 Where the decisions were recorded (every run but the six of `smooth_phases.spice` with the faster settings), the comparator decided the same at every cycle as in the reference. Only the flag latch differs, and only when the end of the latch phase falls inside a step. In the trapezoidal run of `smooth_latch_end.spice` at ss_0, `q` had been set to 1.0 V by the decision at 4.1 us. The next step ran from 4.1331 us to 4.1410 us (7.9 ns) and crossed `pl` falling, `p1a` and `p1` rising and `outn` returning to ground. At its end `q` stood at 0.35 V, between the latch's two states, and it fell to ground within the next 1 ns, so the flag released at the 1.0 V level. The clock generator's delay stages end the latch phase at a time that no source breakpoint marks, so ngspice reaches that edge with whatever step the quiet part of the gap allowed, up to several nanoseconds, and the solution at the end of that step can settle between the latch's states.
 
-Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85). The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
+Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85), where the committed generator stops only the `ramp` run at sf_85. The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
 
 ## Stopped runs
 
@@ -115,6 +115,7 @@ The stop comes from the Newton iteration right after a switching event in the co
 | Monitor and benches | Runs | Stopped |
 | --- | --- | --- |
 | This release with the 20 ns ceiling, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
+| This release with the 20 ns ceiling, `signoff sim signoff/brownout.toml ramp` | 10 `ramp` runs | sf_85 (77.1 us) |
 | This release with the retimed `lowrail` bench | 20 `lowrail` runs | ss_0 sample 6 (13.4 us) |
 | The 57-transistor leaner clock generator, started from 0 V | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | 8: `drop` at ff_0 and fs_0, `lowrail` at ff_0, tt_0 and ss_0 samples 1 and 9, `ramp` at sf_0 and ss_85 |
 | The 57-transistor leaner clock generator, started from the operating point at the full rail | the first 12 `lowrail` runs | ff_0 (42.1 us) |
@@ -128,7 +129,7 @@ The stop comes from the Newton iteration right after a switching event in the co
 
 A run stops when a long step crosses a switching event that no source breakpoint marks, which is also what throws the flag (see "Integration method"). A looser `trtol` lets the steps grow longer and stopped more runs. The `drop` bench therefore runs with a 5 ns step ceiling. Every one of its 20 runs and of the fault's 10 runs then finished, ff_0 and sf_0 included. The levels that the comparator asserts agree with the 20 ns runs within 0.1 ns. The first level that the detector asserts at a corner moved by up to 23.6 ns (0.1436 us at 20 ns and 0.1672 us at 5 ns, 0.8 V at ff_85), because the detector's node crosses its threshold slowly at that level. The first 13.2 us of the ff_85 deck with a 2 ns ceiling gave 0.1674 us for that level, so the 5 ns figure is the right one. Under the fault the 0.5 V level moved by up to 19.6 ns. Every such time stays below 0.25 us, against the row's 2.5 us. A 5 ns run costs 7 % more than a 20 ns run (see "Simulation cost").
 
-The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. The `lowrail` and `ramp` benches keep the 20 ns ceiling, with which none of their 30 runs stops, because any change of their decks reshuffles which runs stop.
+The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. The `lowrail` and `ramp` benches keep the 20 ns ceiling. None of the 20 `lowrail` runs stops, and of the ten `ramp` runs only the one at sf_85 (at 77.1 us), which leaves the stretch row `ramp` without a figure at that corner. That row is printed and gates nothing. Both benches keep 20 ns because any change of their decks reshuffles which runs stop, and a stopped `lowrail` run would take a met row's figure.
 
 The rows that a stopped run leaves without a figure stay in `signoff/pending`, and a row that is met can lose its figure after any change of the monitor. Starting the benches from the operating point at the full rail and the sparse solver were tried and do not prevent it. A shunt of 1e11 ohm let the examined stop go on, but it moves the tap at code 16 by 0.37 to 0.61 mV, so it is not used.
 
@@ -142,7 +143,7 @@ Every figure here comes from the extracted cells with `parasitics = "c"` and `me
 | `clock` | `width_ns` | least 448.2 ns at ss_85 | the same |
 | `drop` | `assert_us` | every level asserted at all 10 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.967 us, the worst 0.9665 us at 0.7 V at sf_0 and 0.9657 us at 0.8 V at sample 6. The levels that the detector asserts took 0.101 to 0.376 us, the longest at 0.8 V at ff_0, just below the detector's threshold. | the decks of `signoff sim signoff/brownout.toml drop` with the 5 ns ceiling, each run as `ngspice -b run.sp` in a copy of its run folder |
 | `lowrail` | `margin_mv` | 125.9 mV at ss_0, 323.8 mV at tt_85, 371.0 mV at ff_0 | the `method=gear trtol=1` column above, the same figures as the previous release's sign-off |
-| `ramp` | `release_v` | 1.1053 V at tt_85 and ff_0, 1.1055 V at ss_0 | the same |
+| `ramp` | `release_v` | 1.1053 V at tt_85 and ff_0, 1.1055 V at ss_0, and 1.1053 to 1.1055 V at every other corner but sf_85, whose run stops at 77.1 us | the same, and the clean-clone CI runs of this and the previous release |
 
 The comparator's levels now assert about 0.96 us after the fall starts, against 1.105 us before, because the fall ends 150 ns after a rising edge of `clk` and the decision one cycle later sees it.
 
