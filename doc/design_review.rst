@@ -92,7 +92,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - One monitor-bench sample at 0.600 V needs 43 to 45 us of simulated time and a corner at three levels about 85 us, against the 35 us and 75 us that the budget allowed. The lowrail bench, with two recovery decisions per trial, held only about 11 trials in 35 us.
      - The budget holds 45 us per sample, 85 us per corner and 50 us per lowrail run, and a rising trial skips its 1.0 V cycle where the previous rising trial left the flag asserted.
-     - The ``drop`` bench now simulates 33.15 us. A ``lowrail`` bench of at most 16 trials of 3 us (47.3 us at tt_85) was built and timed, but it is not in this release, because one of its runs stopped (``doc/brownout/monitor.md``, "Stopped runs"). One run of each bench is timed in ``doc/brownout/monitor.md``, "Simulation cost". The monitor bench is not built yet (``unbuilt:brownout:calibration``).
+     - The ``drop`` bench now simulates 33.15 us. A ``lowrail`` bench of 19 trials of 3 us with two recovery decisions each (about 56 us, over the 50 us line) was built and run, but it is not in this release, because its runs stopped (``tests/cases/lowrail_retimed/retimed.patch`` and ``doc/brownout/monitor.md``, "Bench timing"). One run of each bench is timed in ``doc/brownout/monitor.md``, "Simulation cost". The monitor bench is not built yet (``unbuilt:brownout:calibration``).
    * - R14
      - Serious
      - With the drop bench at its real 41 us and the trip-per-code transient added, the budget came to about 12,000 core-seconds at 1.5 s per simulated microsecond, past the two-core limit once the builds are counted.
@@ -107,12 +107,12 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A raced bisection trial closes the falling-trip search near 1.0875 V while the true trip is 1.0905 V, and the other integration method gives a figure only 3 mV away, inside a 5 mV agreement band.
      - ``trip_v`` and ``hysteresis_mv`` must agree within 1 mV between ``method=gear trtol=1`` and the trapezoidal rule, and the spread counts against the trip-error budget.
-     - The comparison of integration methods at tt_85, ss_0 and ff_0 in ``doc/brownout/monitor.md`` for the drop, lowrail, ramp and clock benches. It shows the flag latch thrown by the faster settings, so the monitor bench's comparison is not yet possible. The study with ideal phase sources there (``tests/cases/clock_study/``) finds the comparator's decisions unchanged and the flag thrown only where the end of the latch phase falls inside a long step. The monitor bench is not built yet.
+     - The comparison of integration methods at tt_85, ss_0 and ff_0 in ``doc/brownout/monitor.md``, "Integration method", for the drop, lowrail, ramp and clock benches. With the weak-loop flag latch of this release, the drop, lowrail and clock figures agree within the rule wherever the trapezoidal run finishes, but the trapezoidal rule throws the comparator's own latch in the ramp bench (0.854 V in place of 1.1055 V at ss_0) and stopped three of its nine monitor-level runs, so the benches keep ``method=gear trtol=1``. The flag study there (``tests/cases/clock_study/run_variant.py`` with ``weak_latch_lines.spice``) kept the flag of the 8 us drop deck under all three settings at the three corners. The monitor bench is not built yet.
    * - R17
      - Minor
      - A step that ends 50 ns before the rising edge of ``clk`` meets a rule of 50 ns from every edge, yet phase 1 has already sampled the old rail, so a rising trial can leave the flag released and ``hysteresis_mv`` comes out near zero.
      - Every rail change starts at least 50 ns after a rising edge of ``clk`` and ends within 150 ns of it, inside the first 150 ns of phase 1.
-     - The ``drop`` control script measures every rail change against the rising edge of ``clk`` before it on the waveforms and prints nothing when one breaks the rule. ``tests/test_benches.tcl`` refuses a fall that starts 49.25 ns after the edge, one that ends as ``clk`` rises and a return that ends 151.4 ns after the edge. The ``ramp`` bench has one slow ramp and no step. The ``lowrail`` bench still ends each fall as ``clk`` rises: a retimed version that met the rule was built, but one of its mismatch runs stopped with timestep too small, which would have left a met row unmeasured. The monitor bench is not built yet.
+     - The ``drop`` control script measures every rail change against the rising edge of ``clk`` before it on the waveforms and prints nothing when one breaks the rule. ``tests/test_benches.tcl`` refuses a fall that starts 49.25 ns after the edge, one that ends as ``clk`` rises and a return that ends 151.4 ns after the edge. The ``ramp`` bench has one slow ramp and no step. The ``lowrail`` bench still ends each fall as ``clk`` rises. A retimed version with the same measurement and three refusal tests (``tests/cases/lowrail_retimed/retimed.patch``) was built on this release's monitor, but 3 of the 10 runs that ended stopped with the 20 ns ceiling, and 1 of 8 with 5 ns, and a stopped run would leave a met row unmeasured. The monitor bench is not built yet.
 
 The S2 and S3 figures were made by this run, from the project's root after ``make netlist``::
 

@@ -2,17 +2,23 @@
 
 namespace eval flag {
     # Size roles: NMOS width, PMOS width and length (m)
+    # The latch holds its state through two long, narrow inverters and is written on
+    # both nodes at once by the write devices. Its loop stays weak against the node
+    # capacitance over one time step of the benches, so a step that crosses the end of
+    # the latch phase cannot land the solution in the other state.
     # The detector's pull-up is two PMOS of 3 um in series and its pull-down, gated by
     # vref, four NMOS of 4 um. The weak pulls toward the asserted state are two
-    # vref-gated NMOS of 4 um in series each.
+    # vref-gated NMOS in series each, of 16 um on qb and of 4 um on bor_n. The pull on
+    # qb is long, because the hold inverter that it works against is weak.
     variable roles {
         logic     {0.3e-6 0.6e-6 0.13e-6}
-        nor3      {1.0e-6 1.5e-6 0.13e-6}
-        aoi21     {0.3e-6 2.0e-6 0.13e-6}
+        write     {1.0e-6 1.0e-6 0.13e-6}
+        hold      {0.15e-6 0.15e-6 2.0e-6}
         sense     {0.3e-6 3.0e-6 0.13e-6}
         detect_up   {0 0.15e-6 3.0e-6}
         detect_down {0.15e-6 0 4.0e-6}
         weak      {0.15e-6 0 4.0e-6}
+        pull      {0.15e-6 0 16.0e-6}
         load      {0.6e-6 0.6e-6 0.6e-6}
         hyst      {1.0e-6 3.0e-6 0.13e-6}
         output    {3.0e-6 2.0e-6 0.13e-6}
@@ -26,8 +32,10 @@ proc flag::ports {} {
 
 # Gates: name, gate, size role, inputs, output
 # The detector's node s is high while the rail is above its threshold, where the PMOS
-# pull-up outruns the vref-gated pull-down. Below it, low forces the latch asserted:
-# it sets q through the NOR and blocks the comparator's release through the AOI.
+# pull-up outruns the vref-gated pull-down. Below it, low forces the latch asserted
+# through MS2 and MS4 and opens the release path at MR2 and MR4.
+# outn asserts the latch by pulling qb low and q high, and outp releases it by pulling
+# q low and qb high, so neither write waits for the weak hold inverters to regenerate.
 # q is asserted; qb carries the larger load to ground and q a load to the rail. The
 # weak pulls on qb and bor_n are gated by vref, so they stay above threshold at rails
 # of 0.3 V, where every rail-driven gate is deep in weak inversion, and they lose to
@@ -43,10 +51,20 @@ proc flag::gates {} {
         MDN4 nmos  detect_down {vref vss}         dn3
         XI1  inv   sense       {s}                low
         XI2  inv   logic       {low}              okay
-        XS   nor3  nor3        {outn low q}       qb
-        XR   aoi21 aoi21       {outp okay qb}     q
-        MQ1  nmos  weak        {vref qw}          qb
-        MQ2  nmos  weak        {vref vss}         qw
+        XP   inv   logic       {outp}             pb
+        XN   inv   logic       {outn}             nb
+        MS1  nmos  write       {outn vss}         qb
+        MS2  nmos  write       {low vss}          qb
+        MS3  pmos  write       {nb vdd}           q
+        MS4  pmos  write       {okay vdd}         q
+        MR1  nmos  write       {outp rn}          q
+        MR2  nmos  write       {okay vss}         rn
+        MR3  pmos  write       {pb rp}            qb
+        MR4  pmos  write       {low vdd}          rp
+        XH1  inv   hold        {qb}               q
+        XH2  inv   hold        {q}                qb
+        MQ1  nmos  pull        {vref qw}          qb
+        MQ2  nmos  pull        {vref vss}         qw
         MF1  nmos  weak        {vref fw}          bor_n
         MF2  nmos  weak        {vref vss}         fw
         XCQ  pcap  load        {q}                {}

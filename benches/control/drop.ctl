@@ -2,8 +2,8 @@
 .control
 set num_threads=1
 
-* Integrate with gear and tight error checks, which keep the flag latch in its state
-* across the phase edges
+* Integrate with gear and tight error checks. The trapezoidal rule throws the
+* comparator's latch in long steps, and looser settings stopped runs.
 * The 5 ns step ceiling keeps ngspice from crossing the clock generator's delayed edges in
 * one long step. With 20 ns, the runs at ff_0 and sf_0 stopped with timestep too small.
 option method=gear trtol=1 rshunt=1e12

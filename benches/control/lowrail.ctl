@@ -31,12 +31,14 @@ let stop_at = 0
 let stopped = 0
 
 * Run the first trial at the top of the window, integrating with gear and tight error
-* checks, which keep the flag latch in its state across the phase edges
+* checks, as the drop bench does
+* The 5 ns step ceiling keeps ngspice from crossing the clock generator's delayed edges in
+* one long step. With 20 ns, the run at ff_85 stopped with timestep too small.
 option method=gear trtol=1 rshunt=1e12
 alter vlevel dc = level
 let stop_at = first_fall_end + stop_delay
 stop when time = $&stop_at
-tran 1n $&stop_time 0 20n uic
+tran 1n $&stop_time 0 5n uic
 
 while stage < 5
   * Stop the search when the transient ended before this trial's stop

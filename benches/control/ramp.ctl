@@ -2,8 +2,7 @@
 .control
 set num_threads=1
 
-* Integrate with gear and tight error checks, which keep the flag latch in its state
-* across the phase edges
+* Integrate with gear and tight error checks, as the drop bench does
 option method=gear trtol=1 rshunt=1e12
 tran 1n $&stop_time 0 20n uic
 let finished = time[length(time) - 1]

@@ -110,7 +110,7 @@ A p+ substrate-tap guard ring on `vss` surrounds the comparator. `make check-gua
 
 ## Monitor
 
-`brownout` places the divider, the comparator, the clock generator and the flag cell side by side (8660.7 um2) and routes them on the upper metals. `vref` and `vtap` run on Metal5 above a ground plate, and the phases on Metal2 and Metal3 below it. `doc/brownout/monitor.md` describes the clock generator, the flag latch and the low-rail detector, and gives their figures.
+`brownout` places the divider, the comparator, the clock generator and the flag cell side by side (8613.2 um2) and routes them on the upper metals. `vref` and `vtap` run on Metal5 above a ground plate, and the phases on Metal2 and Metal3 below it. `doc/brownout/monitor.md` describes the clock generator, the flag latch and the low-rail detector, and gives their figures.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -133,13 +133,13 @@ Each bench is an xschem schematic in `xschem/` with its control script from `ben
 | `lowrail` | `brownout` | `margin_mv` | Trials of one fast fall each, in a single transient that stops after every trial so that the next level can be set. The detector's threshold is bisected on its output `low`, and the highest rail at which the comparator decides wrongly (`outn` not above half the rail or `outp` not below it) on the decision after the fall, each to 3 mV. |
 | `ramp` | `brownout` | `release_v` | The rail rises from 0 V to 1.2 V in 100 us. The figure is the rail at which `bor_n` first rises above half the rail, at or above 0.3 V. |
 
-Every rail change in the `drop` bench starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of it, so the next decision sees a rail that was steady through both of its phases. The control script measures each change against the clock on the waveforms and prints nothing when one breaks this rule. A level is timed only when `bor_n` was released as the rail started to fall, and the comparator gets two decisions at the full rail to recover after every level. The `lowrail` bench still ends each fall as `clk` rises (see `doc/brownout/monitor.md`, "Stopped runs").
+Every rail change in the `drop` bench starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of it, so the next decision sees a rail that was steady through both of its phases. The control script measures each change against the clock on the waveforms and prints nothing when one breaks this rule. A level is timed only when `bor_n` was released as the rail started to fall, and the comparator gets two decisions at the full rail to recover after every level. The `lowrail` bench still ends each fall as `clk` rises, because a retimed version stopped runs (see `doc/brownout/monitor.md`, "Bench timing").
 
 The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_0`. `doc/brownout/monitor.md` gives the time of one run of each bench and the core-seconds of a whole sign-off.
 
-The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`, with a step ceiling of 5 ns in the `drop` bench and 20 ns in the others. With the default trapezoidal rule, or with gear and the default `trtol`, a 20 ns ceiling lets a single time step cross the edge where the clock generator ends the latch phase, and the Newton solution at its end can leave the flag latch between its states, after which it settles in the wrong one. With ideal phase sources whose edges sit on source breakpoints, all three settings gave the same flag at `tt_85`, `ss_0` and `ff_0`. `doc/brownout/monitor.md` gives the comparisons and the runs that made them, and `tests/cases/clock_study/` holds the study's phase sources and the script that runs them.
+The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`, with a step ceiling of 5 ns in the `drop` and `lowrail` benches and 20 ns in the others. The flag latch holds its state through two weak inverters and is written on both nodes, so a time step that crosses the end of the latch phase leaves it in its state under the trapezoidal rule and under gear with the default `trtol` as well. The faster settings are still not used. The trapezoidal rule throws the comparator's own latch in long steps, which moved the `ramp` figure at `ss_0` from 1.1055 V to 0.854 V, and both faster settings stopped more runs. `doc/brownout/monitor.md`, "Integration method", gives the comparisons and the runs that made them, and `tests/cases/clock_study/` holds the study's phase sources and scripts.
 
-Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and in the stopped runs that were examined no smaller step recovered. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped, and with 5 ns all 30 runs of the bench and its fault finish. The `ramp` run at `sf_85` stops at 77.1 us, which leaves the stretch row `ramp`, printed only, without that corner's figure. `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
+Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and no smaller step recovers, because ngspice evaluates these compiled models at the diverged iterate again when it retries the time point. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped, and with 5 ns all 30 runs of the bench and its fault finished. A `ramp` run that stops leaves the stretch row `ramp`, printed only, without that corner's figure (`doc/brownout/monitor.md`, "Stopped runs", names the runs). `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
 
 The clock generator, the flag cell and the top level are extracted with capacitance only (`parasitics = "c"`), as the comparator is. With Magic's resistance extraction the clock bench stopped with "timestep too small" on an inner node of `q2` at 4.6 us.
 

@@ -26,15 +26,18 @@ The edges follow in this order:
 
 ## Flag latch and outputs
 
-The SR latch is a NOR3 and an AOI21. `q` is high while the flag is asserted.
+The flag is held in a latch of two long, narrow inverters (0.15/2 um) between `q` and `qb`. `q` is high while the flag is asserted. The comparator writes both nodes at once through 1 um devices, so a write never waits for the weak inverters to regenerate.
 
-| Gate | Function |
+| Write | Devices |
 | --- | --- |
-| NOR3 | `qb = not (outn or low or q)`: the comparator's `outn` or the detector's `low` sets the latch |
-| AOI21 | `q = not ((outp and okay) or qb)`: the comparator's `outp` releases it, but only while `okay` (not `low`) is high |
+| Assert | `outn` pulls `qb` low, and `outn` inverted pulls `q` high |
+| Release | `outp` pulls `q` low through a series device that `okay` (not `low`) gates, and `outp` inverted pulls `qb` high through a series device that `low` gates |
+| Force | `low` pulls `qb` low and `okay` pulls `q` high, whatever the comparator says |
 | Output | `hyst = not qb` drives the divider's hysteresis switch, and `bor_n = not hyst` drives 50 fF |
 
-The comparator's outputs are both low while `pl` is low, so the latch holds the decision for the whole cycle. `qb` carries a MOS capacitor to ground and `q` one to the rail. Two vref-gated NMOS pairs of 0.15/4 um pull `qb` and `bor_n` toward the asserted state. Because their gates sit at 0.6 V, they stay above threshold at rails of 0.3 V, where every rail-driven gate is deep in weak inversion. At a normal rail they lose to the latch and the output driver.
+The comparator's outputs are both low while `pl` is low, so the latch holds the decision for the whole cycle. `qb` carries a MOS capacitor to ground and `q` one to the rail. Two vref-gated NMOS pairs pull `qb` (0.15/16 um each) and `bor_n` (0.15/4 um each) toward the asserted state. Because their gates sit at 0.6 V, they stay above threshold at rails of 0.3 V, where every rail-driven gate is deep in weak inversion. At a normal rail they lose to the hold inverter and the output driver.
+
+The hold inverters are weak on purpose. An earlier latch of a NOR3 and an AOI21 with 1 to 2 um devices was thrown between its states by time steps that crossed the end of the latch phase (see "Integration method"). With the weak loop, the loop can move little charge within one step against the capacitance of `q` and `qb`, and the same steps leave the latch in its state. The pull on `qb` is long because the hold inverter it works against is weak. With 0.15/4 um devices there, as on `bor_n`, the pull won against the hold at rails up to about 0.6 V at ss_0 and took over the detector's task, so the `no_low_rail_guard` fault asserted every level in all 16 of its `drop` runs that were run (ss_0, its first eight samples and eight of the ten corners). With 0.15/16 um the fault leaves the 0.6 V level unasserted at ss_0 samples 3, 6 and 7.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -54,11 +57,40 @@ The detector's static current flows through the NMOS stack while the rail is hig
 
 Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us with a 5 ns step ceiling, where the other benches use 20 ns (see "Stopped runs").
 
-The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. A retimed version (falls 50 ns after the edge, two recovery decisions, 16 trials of 3 us, 47.3 us) was built and gave the same window at tt_85 (0.789 V, 0.469 V, 320.7 mV). Its run at ss_0 sample 6 stopped with timestep too small (see "Stopped runs"), which would have left the met row `low_rail_margin_mc` without a figure, so it is not in this release.
+The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. It now runs with the 5 ns step ceiling of the `drop` bench, because with 20 ns its run at ff_85 stopped at 30.3 us on this release's monitor, where it had not stopped with the earlier flag latch. A retimed version was built on this release's monitor (`tests/cases/lowrail_retimed/retimed.patch`). Its falls and returns run from 50 to 150 ns after a rising edge of `clk`, each trial holds its level through one decision and gives two at the full rail, and 19 trials of 3 us take about 56 us. Its control script measures every change against `clk` as the `drop` bench does, and three tests refuse a fall that starts 49.8 ns after the edge, one that ends as `clk` rises and a return that ends 150.7 ns after the edge. With the 20 ns ceiling, 3 of the 10 runs that ended before the study was stopped had stopped (ff_85 at 50.2 us, fs_0 at 6.1 us, ss_0 sample 7 at 30.1 us), and with a 5 ns ceiling 1 of 8 (ss_85 at 53.2 us). A stopped run would leave the met rows `low_rail_margin` or `low_rail_margin_mc` without a figure, so the retimed bench is not in this release. Where its runs finished with the 20 ns ceiling, `margin_mv` came out at 142.7 mV at ss_0, 335.4 mV at tt_85 and 390.6 mV at ff_0, against 125.3, 323.8 and 371.0 mV from the bench as it stands.
 
 ## Integration method
 
-The flag's state depends on the integration method at the benches' 20 ns step ceiling. The table was made with that ceiling in every bench, before the `drop` bench moved to 5 ns (see "Stopped runs"). It compares the three benches and the clock bench at tt_85, ss_0 and ff_0. The `method=gear trtol=1` column comes from `signoff sim signoff/brownout.toml drop` (and `lowrail`, `ramp`, `clock`) on the extracted cells. The other columns are the same decks with the option line changed to `option rshunt=1e12` (trapezoidal rule, default tolerances) or `option method=gear rshunt=1e12` (gear, default `trtol`), each run as `ngspice -b run.sp` in a copy of the run folder. Drop times are in us from 1.0 V down to 0.3 V, and "held" marks a level at which the flag was not released before the fall.
+Every bench runs with `method=gear trtol=1`. With the weak-loop flag latch, the `drop`, `lowrail` and `clock` figures agreed between that setting and the trapezoidal rule wherever a trapezoidal run finished. The `ramp` figure does not, because the trapezoidal rule throws the comparator's own latch, and the trapezoidal rule stopped three of the nine monitor-level runs below. Neither faster setting is therefore used.
+
+The table compares the benches at tt_85, ss_0 and ff_0 on the extracted monitor. The first two columns were made with the latch before its pull on `qb` was lengthened from 4 um to 16 um (see "Flag latch and outputs"), and the last column with the latch of this release, under `method=gear trtol=1` only. Each column comes from `signoff sim signoff/brownout.toml drop lowrail ramp clock --corner tt_85,ss_0,ff_0 --samples 0 --out OUT` in a copy of the project, with the option line of `benches/control/drop.ctl`, `lowrail.ctl`, `ramp.ctl` and `clock.ctl` left as it was (`method=gear trtol=1`) or changed to `option rshunt=1e12` (trapezoidal rule, default tolerances), followed by `make views netlist`. The trapezoidal `ramp` and `clock` figures come from the same copy run at every corner. The first two columns ran `lowrail` with the 20 ns ceiling and the last with 5 ns. Drop times are in us from 1.0 V down to 0.3 V. The `lowrail` figures are the detector's threshold, the comparator's highest failing rail and `margin_mv`.
+
+| Bench | Corner | 4 um pull, `method=gear trtol=1` | 4 um pull, trapezoidal | This release, `method=gear trtol=1` |
+| --- | --- | --- | --- | --- |
+| `clock` | tt_85 | gap 33.47 ns, width 455.83 ns | 31.66 ns, 455.35 ns | the clock generator is unchanged |
+| `clock` | ss_0 | 30.00 ns, 459.32 ns | 27.51 ns, 458.33 ns | |
+| `clock` | ff_0 | 22.60 ns, 470.13 ns | 20.28 ns, 468.87 ns | |
+| `drop` | tt_85 | 0.955 0.956 0.959 0.144 0.127 0.125 0.133 0.140 | 0.955 0.957 0.959 0.140 0.125 0.124 0.133 0.140 | 0.955 0.957 0.959 0.151 0.132 0.133 0.156 0.212 |
+| `drop` | ss_0 | 0.957 0.959 0.964 0.236 0.172 0.189 0.177 0.141 | stopped at 3.13 us | 0.957 0.959 0.965 0.256 0.191 0.232 0.158 0.142 |
+| `drop` | ff_0 | 0.954 0.955 0.337 0.123 0.112 0.110 0.116 0.117 | stopped at 9.13 us | 0.954 0.955 0.370 0.126 0.116 0.116 0.137 0.128 |
+| `lowrail` | tt_85 | 0.7939 V, 0.4686 V, 325.3 mV | 0.7939 V, 0.4725 V, 321.4 mV | 0.7917 V, 0.4679 V, 323.8 mV |
+| `lowrail` | ss_0 | 0.7471 V, 0.6212 V, 125.9 mV | stopped at 17.2 us | 0.7449 V, 0.6214 V, 123.5 mV |
+| `lowrail` | ff_0 | 0.8028 V, 0.4282 V, 374.6 mV | 0.8028 V, 0.4322 V, 370.6 mV | 0.8006 V, 0.4296 V, 371.0 mV |
+| `ramp` | tt_85 | 1.1053 V | 1.0456 V | 1.1053 V |
+| `ramp` | ss_0 | 1.1055 V | 0.8539 V | 1.1055 V |
+| `ramp` | ff_0 | 1.1053 V | 1.0575 V | stopped at 46.2 us |
+
+Where both runs finish, the clock figures agree within 2.5 ns, the drop times within 3.5 ns and the `lowrail` levels within 3.9 mV, inside the 20 ns and 5 mV of the rule. Of the other seven trapezoidal `ramp` runs, four stopped (fs_0 at 73.1 us, fs_85 at 62.2 us, ss_85 at 69.2 us, sf_0 at 95.1 us), sf_85 gave 0.7819 V, tt_0 0.8777 V and ff_85 1.1052 V. Of the trapezoidal `drop` runs at the other corners and samples, the setting was dropped before all had run. sf_85 and ss_0 sample 1 stopped, sf_0 printed that the flag was not released before the 0.3 V level, and ff_85, ss_85 and tt_0 asserted every level. A run of every bench under gear with the default `trtol` was also started, and it was stopped after its first finished `ramp` run, at tt_0, had stopped at 68.1 us.
+
+### The ramp under the trapezoidal rule
+
+The wrong `ramp` figures come from the comparator, not from the flag latch. The ss_0 deck was run again to 73 us under the trapezoidal rule with the comparator's outputs, `q`, `qb`, `pl` and `vtap` written out. At the rising edge of `clk` at 71.1 us (rail 0.853 V, `vtap` 0.46 V against `vref` at 0.6 V) the comparator decided correctly: `outn` rose 11 ns after the edge and set the flag. While `pl` stayed high, `outn` and `pl` then swung by about 30 mV from one step to the next, the undamped ringing of the trapezoidal rule, and the steps grew from 0.9 ns to 11.8 ns. One step of 9.2 ns, from 71.1478 to 71.1569 us, took `outn` to 0.03 V and `outp` to 0.81 V with no input of the comparator changing, and the flag latch released on that `outp`, as it must for a decision it is given. A run with a 0.2 ns step ceiling was not made for this case, because the 73 us of the ramp before it would take some hours at that ceiling. The `method=gear trtol=1` figure is taken as the right one, because a comparator of millivolt offset cannot decide high with its input 134 mV below `vref`.
+
+The comparator's latch holds its decision with devices of 1 um and more, so one long step can carry it into its other state in the same way as the earlier flag latch. Making it weak would slow every decision, so this is left as a finding, and the benches keep `method=gear trtol=1`.
+
+### With the earlier flag latch
+
+The flag's state depended on the integration method at the benches' 20 ns step ceiling with the earlier flag latch of a NOR3 and an AOI21. The table was made with that ceiling in every bench, before the `drop` bench moved to 5 ns (see "Stopped runs"). It compares the three benches and the clock bench at tt_85, ss_0 and ff_0. The `method=gear trtol=1` column comes from `signoff sim signoff/brownout.toml drop` (and `lowrail`, `ramp`, `clock`) on the extracted cells. The other columns are the same decks with the option line changed to `option rshunt=1e12` (trapezoidal rule, default tolerances) or `option method=gear rshunt=1e12` (gear, default `trtol`), each run as `ngspice -b run.sp` in a copy of the run folder. Drop times are in us from 1.0 V down to 0.3 V, and "held" marks a level at which the flag was not released before the fall.
 
 | Bench | Corner | `method=gear trtol=1` | Trapezoidal | Gear, default `trtol` |
 | --- | --- | --- | --- | --- |
@@ -106,30 +138,43 @@ Where the decisions were recorded (every run but the six of `smooth_phases.spice
 
 Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85), where the committed generator stops only the `ramp` run at sf_85. The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
 
+The weak-loop latch was tried the same way before it was drawn, first with the 4 um pull on `qb` of the earlier latch. `tests/cases/clock_study/run_variant.py` takes a folder that `run_study.py` wrote, replaces the 14 devices of the earlier latch (its NOR3, its AOI21 and their MOS loads, `X34,X63,X76,X101,X130,X157,X205,X209,X215,X231,X274,X323,X404,X455` in the extracted monitor of the previous release) by the lines of `weak_latch_lines.spice`, sets the option line and runs the deck again. With the extracted clock generator in place (`run_study.py ... extracted "option rshunt=1e12" 20n`), the earlier latch gave 1011100 at tt_85, 0001100 at ss_0 and 0000100 at ff_0 under the trapezoidal rule. The weak-loop latch gave the reference flag in all nine runs at the three corners under `method=gear trtol=1`, the trapezoidal rule and gear with the default `trtol`. With the 16 um pull of this release (`weak_latch_16um_pull.spice`, with `X15,X184` added to the devices taken out), the six runs under the trapezoidal rule and gear with the default `trtol` gave the reference flag as well. A first version that wrote only one node of the latch also kept the flag, but after a release at ss_0 its `qb` took 13 ns to rise, against a latch phase of about 28 ns, so the committed latch writes both nodes.
+
 ## Stopped runs
 
 Some runs stop with "timestep too small", after which `signoff` has no figure from them. The node that ngspice names is the first unknown of its matrix that fails the convergence test, which is the first node of the netlist file. For the extracted monitor that is `x1_t4`, the first net of the divider's first device. With the netlist's lines in 36 other orders, the same stop named a different first node each time, and with the divider replaced by an ideal tap it named the clock generator's `x3_v2`. The divider and the rhigh model are therefore not the cause. A divider driven alone as in the bench never stopped in 96 runs, and the monitor with every rhigh unit replaced by a linear resistor still stopped.
 
 The stop comes from the Newton iteration right after a switching event in the comparator or the clock generator, taken with a step of 3 to 20 ns. The iteration diverges, and the solution becomes NaN (after one stop, 5221 of the 16258 Jacobian entries were NaN). The kit's PSP model has no voltage limiting, so an iterate far outside the rails gives currents of up to about 1e44 A. No smaller step recovered from a stop in any of these runs. Which runs stop depends on every detail of the netlist and the settings: a ramp that ends 1e-8 ns later, or a shunt of 1e11 ohm in place of 1e12 ohm, lets a stopping run go on. Every setting of the study above stopped some runs, `method=gear trtol=1` included.
 
+No smaller step recovers because of the way ngspice runs the kit's models. PSP and the rhigh model are compiled Verilog-A, loaded through ngspice's OSDI interface, and that interface evaluates every such device at the solution of the last Newton iteration, also at the first iteration of a retried time point. ngspice's own device models start a time point from values predicted from the accepted points instead. When a time point fails, ngspice shortens the step by eight and tries again but leaves the diverged iterate in place, so every retry starts from it and fails, until the step is too small. This was read in the public ngspice source (the OSDI load routine and the transient loop) and not traced in the installed build. No option of ngspice that restores the last accepted solution was found, so a circuit change or a setting can make the stops rarer or move them, but not remove them.
+
 | Monitor and benches | Runs | Stopped |
 | --- | --- | --- |
-| This release with the 20 ns ceiling, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
-| This release with the 20 ns ceiling, `signoff sim signoff/brownout.toml ramp` | 10 `ramp` runs | sf_85 (77.1 us) |
-| This release with the retimed `lowrail` bench | 20 `lowrail` runs | ss_0 sample 6 (13.4 us) |
+| Earlier flag latch, 20 ns ceiling, `signoff sim signoff/brownout.toml drop` | 20 `drop` runs | ff_0 (29.2 us), sf_0 (27.1 us) |
+| Earlier flag latch, 20 ns ceiling, `signoff sim signoff/brownout.toml ramp` | 10 `ramp` runs | sf_85 (77.1 us) |
+| Earlier flag latch, retimed `lowrail` bench | 20 `lowrail` runs | ss_0 sample 6 (13.4 us) |
 | The 57-transistor leaner clock generator, started from 0 V | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | 8: `drop` at ff_0 and fs_0, `lowrail` at ff_0, tt_0 and ss_0 samples 1 and 9, `ramp` at sf_0 and ss_85 |
 | The 57-transistor leaner clock generator, started from the operating point at the full rail | the first 12 `lowrail` runs | ff_0 (42.1 us) |
-| This release, `method=gear trtol=3` in place of `trtol=1`, 20 ns ceiling | the first 17 of signoff's `ramp` and `lowrail` runs | 3: `ramp` at fs_85 (67.2 us) and tt_0 (80.1 us), `lowrail` at ss_0 sample 3 (9.3 us) |
+| Earlier flag latch, `method=gear trtol=3` in place of `trtol=1`, 20 ns ceiling | the first 17 of signoff's `ramp` and `lowrail` runs | 3: `ramp` at fs_85 (67.2 us) and tt_0 (80.1 us), `lowrail` at ss_0 sample 3 (9.3 us) |
 | The 56-transistor clock generator of "Integration method", 20 ns ceiling | the first 9 of signoff's `ramp` and `lowrail` runs | 4: `ramp` at sf_85 (52.2 us), ff_85 (88.1 us) and tt_0 (63.1 us), `lowrail` at fs_85 (2.1 us) |
-| This release, 10 ns step ceiling | the first 8 us of the `drop` deck at tt_85 | stopped at 3.13 us |
-| This release, 1 ns step ceiling | the first 13.2 us of the `drop` deck at ff_85 | stopped at 6.13 us |
-| This release, 5 ns step ceiling, `method=gear trtol=1` | 20 `drop` runs and the 10 runs of the `no_low_rail_guard` fault | none |
+| Earlier flag latch, 10 ns step ceiling | the first 8 us of the `drop` deck at tt_85 | stopped at 3.13 us |
+| Earlier flag latch, 1 ns step ceiling | the first 13.2 us of the `drop` deck at ff_85 | stopped at 6.13 us |
+| Earlier flag latch, 5 ns step ceiling, `method=gear trtol=1` | 20 `drop` runs and the 10 runs of the `no_low_rail_guard` fault | none |
+| Weak-loop latch with the 4 um pull, `method=gear trtol=1`, `signoff sim ... --corner tt_85,ss_0,ff_0 --samples 0` | 3 `drop`, 3 `lowrail`, 3 `ramp` runs | none |
+| The same latch, trapezoidal rule, same command | 3 `drop`, 3 `lowrail` and 10 `ramp` runs, and the first `drop` runs at the other corners | `drop` at ss_0 (3.13 us), ff_0 (9.13 us), sf_85 (9.15 us) and ss_0 sample 1 (5.14 us), `lowrail` at ss_0 (17.2 us), `ramp` at fs_0, fs_85, ss_85 and sf_0 |
+| The same latch, gear with the default `trtol` | the first `ramp` run to end | tt_0 (68.1 us) |
+| This release, retimed `lowrail` bench (`tests/cases/lowrail_retimed/retimed.patch` with 20 ns in place of 5 ns) | the 10 runs that ended of its 20 | 3: ff_85 (50.2 us), fs_0 (6.1 us), ss_0 sample 7 (30.1 us) |
+| The same with a 5 ns ceiling | the 8 runs that ended of its 20 | ss_85 (53.2 us) |
+| This release, `lowrail` bench as in the previous release, 20 ns ceiling | 20 runs | ff_85 (30.3 us) |
+| This release, `lowrail` bench with the 5 ns ceiling | 20 runs | none |
+| This release, `drop` bench (5 ns ceiling) | 20 runs, and the 11 runs at ss_0 and its samples of the `no_low_rail_guard` fault | none |
+| This release, `ramp` bench (20 ns ceiling) | the runs at tt_85, ss_0 and ff_0 | ff_0 (46.2 us) |
 
 `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop: the extracted comparator and clock generator with an ideal tap at ss_0, gear with the default `trtol`. It stops at 0.2823 us, and `tests/test_stop_case.tcl` runs it. The stop is on a knife edge, so the deck may run on with another ngspice or KLU build.
 
-A run stops when a long step crosses a switching event that no source breakpoint marks, which is also what throws the flag (see "Integration method"). A looser `trtol` lets the steps grow longer and stopped more runs. The `drop` bench therefore runs with a 5 ns step ceiling. Every one of its 20 runs and of the fault's 10 runs then finished, ff_0 and sf_0 included. The levels that the comparator asserts agree with the 20 ns runs within 0.1 ns. The first level that the detector asserts at a corner moved by up to 23.6 ns (0.1436 us at 20 ns and 0.1672 us at 5 ns, 0.8 V at ff_85), because the detector's node crosses its threshold slowly at that level. The first 13.2 us of the ff_85 deck with a 2 ns ceiling gave 0.1674 us for that level, so the 5 ns figure is the right one. Under the fault the 0.5 V level moved by up to 19.6 ns. Every such time stays below 0.25 us, against the row's 2.5 us. A 5 ns run costs 7 % more than a 20 ns run (see "Simulation cost").
+A run stops when a long step crosses a switching event that no source breakpoint marks, which is also what threw the earlier flag latch (see "Integration method"). A looser `trtol` lets the steps grow longer and stopped more runs. The `drop` bench therefore runs with a 5 ns step ceiling. Every one of its 20 runs and of the fault's 10 runs then finished, ff_0 and sf_0 included. The levels that the comparator asserts agree with the 20 ns runs within 0.1 ns. The first level that the detector asserts at a corner moved by up to 23.6 ns (0.1436 us at 20 ns and 0.1672 us at 5 ns, 0.8 V at ff_85), because the detector's node crosses its threshold slowly at that level. The first 13.2 us of the ff_85 deck with a 2 ns ceiling gave 0.1674 us for that level, so the 5 ns figure is the right one. Under the fault the 0.5 V level moved by up to 19.6 ns. Every such time stays below 0.25 us, against the row's 2.5 us. A 5 ns run costs 7 % more than a 20 ns run (see "Simulation cost").
 
-The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. The `lowrail` and `ramp` benches keep the 20 ns ceiling. None of the 20 `lowrail` runs stops, and of the ten `ramp` runs only the one at sf_85 (at 77.1 us), which leaves the stretch row `ramp` without a figure at that corner. That row is printed and gates nothing. Both benches keep 20 ns because any change of their decks reshuffles which runs stop, and a stopped `lowrail` run would take a met row's figure.
+The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. With the earlier flag latch the `lowrail` and `ramp` benches kept the 20 ns ceiling. None of the 20 `lowrail` runs stopped, and of the ten `ramp` runs only the one at sf_85 (at 77.1 us), which left the stretch row `ramp` without a figure at that corner. That row is printed and gates nothing. With the weak-loop latch the `lowrail` run at ff_85 stopped at 20 ns, so the `lowrail` bench moved to 5 ns as well, and the `ramp` bench keeps 20 ns.
 
 The rows that a stopped run leaves without a figure stay in `signoff/pending`, and a row that is met can lose its figure after any change of the monitor. Starting the benches from the operating point at the full rail and the sparse solver were tried and do not prevent it. A shunt of 1e11 ohm let the examined stop go on, but it moves the tap at code 16 by 0.37 to 0.61 mV, so it is not used.
 
