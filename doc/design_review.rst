@@ -16,7 +16,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - A whole sign-off run had about 170 bench runs at up to 40 s each, close to an hour on two cores, and the old monitor bench needed about 190 us of simulated time.
      - Each bench has a cap per run, transients use a 20 ns step ceiling, trials start from an initial condition on the SR latch, and bisection stays inside the bracket that calibration found. CI is held to 35 minutes on two cores and prints each stage's time.
-     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low, and the budget table in ``doc/brownout/monitor.md``, "Simulation cost", which puts the sign-off's simulations at about 14,300 core-seconds. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
+     - CI's stage times (``tests/run.sh``). One offset run on the extracted comparator at tt_85, ``ngspice -b run.sp`` in the folder that ``signoff sim signoff/brownout.toml offset --corner tt_85 --samples 0`` wrote, took 5.47 s of wall time under ``taskset -c 0,1``, against its cap of 8 s. One run of each monitor-level bench on the extracted monitor was timed the same way: see R9, which finds the caps far too low, and the budget table in ``doc/brownout/monitor.md``, "Simulation cost", which puts the sign-off's simulations at about 8,300 core-seconds with half the machine idle, and about twice that in the previous measurement on a busier machine. The monitor bench itself is not built yet (``unbuilt:brownout:calibration``).
    * - R2
      - Serious
      - With 10 fF flying capacitors the preamplifier, latch and injection terms still sum to about 2.4 mV at 3 sigma, so ``offset_mc`` passes. The term that 10 fF really breaks is kT/C, which a transient does not simulate.
@@ -72,7 +72,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The run tally's caps were below the benches' own simulated times at the plan's rate of 0.31 s per simulated microsecond, and the monitor's sign-off alone came near the CI limit.
      - The plan raised the caps, cut the monitor bench's cycles and held CI to 45 minutes on two cores. Measured on the extracted monitor, ngspice runs at about 4 to 6 s per simulated microsecond (``method=gear trtol=1``, KLU), 15 to 20 times the plan's rate, so the caps are still far too low. One ``drop`` run took 229.8 s against 10 s, one ``lowrail`` run 194.9 s against 8 s, one ``ramp`` run 384.9 s against 30 s and one ``clock`` run 14.8 s against 2 s. The mismatch rows ``deep_drop_mc`` and ``low_rail_margin_mc`` therefore run 10 samples, not 40.
-     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for the race-free drop bench, under ``taskset -c 0,1`` with two runs on the two cores: ``drop`` 180.1 s for 33.15 us at tt_85 (192.4 s with its 5 ns step ceiling, on cores 1 and 2), ``lowrail`` 210.9 s, ``ramp`` 377.1 s, ``clock`` 17.7 s and ``offset`` 5.5 s (``doc/brownout/monitor.md``, "Simulation cost"). CI prints every stage's time. The sign-off's simulations take about 133 minutes on two cores, 32 of them in the faults stage, whose ten ``drop`` runs ``signoff`` runs one after another. That is past the 110-minute limit and stands as a miss of this release.
+     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for this release, two runs at a time under ``taskset -c 2,3`` with four cores idle: ``drop`` 104.6 s for 33.15 us at tt_85, ``lowrail`` 121.1 s (5 ns ceiling), ``ramp`` 205.7 s (``doc/brownout/monitor.md``, "Simulation cost"). The previous release's ``drop`` deck took 108.7 s in the same conditions, against 192.4 s on a busier machine, so these times move by up to a factor of two with the load. CI prints every stage's time. ``signoff`` runs the ten ``drop`` runs of ``no_low_rail_guard`` one after another, so its faults stage takes about 27 minutes at any core count. The clean-clone CI run of commit 84f6aa2 under ``taskset -c 0,1`` took 103.8 minutes, inside the 110-minute limit, while a second run held the other six cores. That run took 64.3 minutes, past the 60 minutes allowed on the whole machine.
    * - R10
      - Serious
      - A detector below the highest rail at which the comparator still decides correctly passes the drop bench's 100 mV grid, yet a rail that sags into the gap and stays there is decided on the comparator's own offset, 430 mV below the trip.
@@ -97,7 +97,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - With the drop bench at its real 41 us and the trip-per-code transient added, the budget came to about 12,000 core-seconds at 1.5 s per simulated microsecond, past the two-core limit once the builds are counted.
      - The required rate is 1.2 s of one core per simulated microsecond, with an aim of 1 s, and the budget table holds every bench, check and fault of the sign-off.
-     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at 5.8 s per simulated microsecond at tt_85 and ss_0 and 6.0 s at ff_0 with ``method=gear trtol=1`` and the ``drop`` bench's 5 ns step ceiling. With ideal phase sources in place of the clock generator the same deck ran at 1.33 s/us, so the generator causes most of the cost ("Where the time goes" there). This stands as a miss of the release.
+     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at 3.16 s per simulated microsecond at tt_85, 3.11 s at ss_0 and 3.28 s at ff_0 with ``method=gear trtol=1`` and the ``drop`` bench's 5 ns step ceiling, two runs at a time with four cores idle (5.8 to 6.0 s on a busier machine). With ideal phase sources in place of the clock generator the same deck ran at 1.33 s/us, so the generator causes most of the cost ("Where the time goes" there). This stands as a miss of the release.
    * - R15
      - Serious
      - A level that starts with ``bor_n`` already low reads an assert time of zero, which passes, and a monitor-bench trial that follows a failed release compares against a trip 20 mV higher.

@@ -138,7 +138,7 @@ Where the decisions were recorded (every run but the six of `smooth_phases.spice
 
 Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85), where the committed generator stops only the `ramp` run at sf_85. The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
 
-The weak-loop latch was tried the same way before it was drawn, first with the 4 um pull on `qb` of the earlier latch. `tests/cases/clock_study/run_variant.py` takes a folder that `run_study.py` wrote, replaces the 14 devices of the earlier latch (its NOR3, its AOI21 and their MOS loads, `X34,X63,X76,X101,X130,X157,X205,X209,X215,X231,X274,X323,X404,X455` in the extracted monitor of the previous release) by the lines of `weak_latch_lines.spice`, sets the option line and runs the deck again. With the extracted clock generator in place (`run_study.py ... extracted "option rshunt=1e12" 20n`), the earlier latch gave 1011100 at tt_85, 0001100 at ss_0 and 0000100 at ff_0 under the trapezoidal rule. The weak-loop latch gave the reference flag in all nine runs at the three corners under `method=gear trtol=1`, the trapezoidal rule and gear with the default `trtol`. With the 16 um pull of this release (`weak_latch_16um_pull.spice`, with `X15,X184` added to the devices taken out), the six runs under the trapezoidal rule and gear with the default `trtol` gave the reference flag as well. A first version that wrote only one node of the latch also kept the flag, but after a release at ss_0 its `qb` took 13 ns to rise, against a latch phase of about 28 ns, so the committed latch writes both nodes.
+Adding capacitance alone does not cure it. With linear capacitors of 200 fF from `q` and `qb` to ground added to the earlier latch in the same study deck, gear with the default `trtol` still threw the flag at ff_0: one step of 4.45 ns, from 3.1321 to 3.1365 us, crossed the end of the latch phase and took `q` from 0 to 0.68 V and `qb` from 1.2 to 0.54 V, a point between the latch's two states from which it settled asserted. The strong devices of the NOR3 and the AOI21 make the latch's loop gain over such a step far larger than one, so the equations of the step can have a solution near each state and between them, and the Newton iteration can end at any of them. With a weak loop, every run of the study below left the latch in its state. The weak-loop latch was tried the same way before it was drawn, first with the 4 um pull on `qb` of the earlier latch. `tests/cases/clock_study/run_variant.py` takes a folder that `run_study.py` wrote, replaces the 14 devices of the earlier latch (its NOR3, its AOI21 and their MOS loads, `X34,X63,X76,X101,X130,X157,X205,X209,X215,X231,X274,X323,X404,X455` in the extracted monitor of the previous release) by the lines of `weak_latch_lines.spice`, sets the option line and runs the deck again. With the extracted clock generator in place (`run_study.py ... extracted "option rshunt=1e12" 20n`), the earlier latch gave 1011100 at tt_85, 0001100 at ss_0 and 0000100 at ff_0 under the trapezoidal rule. The weak-loop latch gave the reference flag in all nine runs at the three corners under `method=gear trtol=1`, the trapezoidal rule and gear with the default `trtol`. With the 16 um pull of this release (`weak_latch_16um_pull.spice`, with `X15,X184` added to the devices taken out), the six runs under the trapezoidal rule and gear with the default `trtol` gave the reference flag as well. A first version that wrote only one node of the latch also kept the flag, but after a release at ss_0 its `qb` took 13 ns to rise, against a latch phase of about 28 ns, so the committed latch writes both nodes.
 
 ## Stopped runs
 
@@ -180,36 +180,38 @@ The rows that a stopped run leaves without a figure stay in `signoff/pending`, a
 
 ## Figures
 
-Every figure here comes from the extracted cells with `parasitics = "c"` and `method=gear trtol=1`.
+Every figure here comes from the extracted cells with `parasitics = "c"` and `method=gear trtol=1`, in the signoff run of the clean-clone CI run of commit 84f6aa2 (`git clone /work/main /tmp/ciA && cd /tmp/ciA && HOME=$(mktemp -d) CI=true taskset -c 2-7 bash .ci/run`), with `build/signoff/brownout/report.json` and the run logs under `build/signoff/brownout/spec/`.
 
-| Bench | Figure | Result | Run |
-| --- | --- | --- | --- |
-| `clock` | `gap_ns` | least 22.6 ns at ff_0, greatest 38.8 ns at ss_85 | `signoff sim signoff/brownout.toml clock --samples 0`, previous release, same cell and bench |
-| `clock` | `width_ns` | least 448.2 ns at ss_85 | the same |
-| `drop` | `assert_us` | every level asserted at all 10 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.967 us, the worst 0.9665 us at 0.7 V at sf_0 and 0.9657 us at 0.8 V at sample 6. The levels that the detector asserts took 0.101 to 0.376 us, the longest at 0.8 V at ff_0, just below the detector's threshold. | the decks of `signoff sim signoff/brownout.toml drop` with the 5 ns ceiling, each run as `ngspice -b run.sp` in a copy of its run folder |
-| `lowrail` | `margin_mv` | 125.9 mV at ss_0, 323.8 mV at tt_85, 371.0 mV at ff_0 | the `method=gear trtol=1` column above, the same figures as the previous release's sign-off |
-| `ramp` | `release_v` | 1.1053 V at tt_85 and ff_0, 1.1055 V at ss_0, and 1.1053 to 1.1055 V at every other corner but sf_85, whose run stops at 77.1 us | the same, and the clean-clone CI runs of this and the previous release |
+| Bench | Figure | Result |
+| --- | --- | --- |
+| `clock` | `gap_ns` | least 22.6 ns at ff_0, greatest 38.8 ns at ss_85 |
+| `clock` | `width_ns` | least 448.2 ns at ss_85 |
+| `drop` | `assert_us` | every level asserted at all 10 corners and all 10 samples at ss_0. The levels that the comparator asserts took 0.954 to 0.966 us, the worst 0.9662 us at 0.7 V at sf_0 and 0.9652 us at 0.8 V at sample 6. The levels that the detector or the weak pulls assert took 0.110 to 0.370 us, the longest at 0.8 V at ff_0, just below the detector's threshold. |
+| `lowrail` | `margin_mv` | least 123.5 mV at ss_0 over the corners and 107.3 mV at ss_0 sample 4 over the samples |
+| `ramp` | `release_v` | 1.1053 to 1.1055 V at every corner but ff_0, whose run stops at 46.2 us |
 
-The comparator's levels now assert about 0.96 us after the fall starts, against 1.105 us before, because the fall ends 150 ns after a rising edge of `clk` and the decision one cycle later sees it.
+The comparator's levels assert about 0.96 us after the fall starts, because the fall ends 150 ns after a rising edge of `clk` and the decision one cycle later sees it. The least `margin_mv` over the samples fell from 122.9 mV (sample 3) with the earlier flag latch to 107.3 mV (sample 4). The comparator's outputs now drive the write devices and two inverters in place of the NOR3 and the AOI21, which changes their load, and this was not looked into further.
 
 ## Simulation cost
 
-Each time below is the user time of one `ngspice -b run.sp` under `taskset -c 0,1`, in a copy of the run folder that `signoff sim signoff/brownout.toml BENCH --corner CORNER --samples 0` wrote, with two such runs at a time on the two cores and nothing else on them. The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench over the ten samples at ss_0, and `flying_cap_10f` runs the offset bench over the 40 samples.
+Each time below is the user time of one `ngspice -b run.sp`, in a copy of the run folder that the signoff run of the CI run in "Figures" wrote, with two such runs at a time under `taskset -c 2,3` while the two-core CI run of the same commit held cores 0 and 1 and the other four were idle. Cores 0 to 7 are alike (one thread each). The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench over the ten samples at ss_0, and `flying_cap_10f` runs the offset bench over the 40 samples.
 
 | Bench | Runs per sign-off | Simulated per run | One run at tt_85 | One run at ss_0 | Core-seconds per sign-off |
 | --- | --- | --- | --- | --- | --- |
-| `drop` | 30 (10 corners, 10 samples, 10 for the fault) | 33.15 us | 192.4 s | 192.8 s | 5,780 |
-| `lowrail` | 20 (10 corners, 10 samples) | 38.35 us | 210.9 s | 206.7 s | 4,180 |
-| `ramp` | 10 | 103 us | 377.1 s | 350.7 s | 3,640 |
+| `drop` | 30 (10 corners, 10 samples, 10 for the fault) | 33.15 us | 104.6 s | 103.1 s | 3,120 |
+| `lowrail` | 20 (10 corners, 10 samples) | 38.35 us | 121.1 s | 127.7 s | 2,490 |
+| `ramp` | 10 | 103 us | 205.7 s | 185.1 s | 1,950 |
 | `clock` | 10 | 11.2 us | 17.7 s | 16.3 s | 170 |
 | `offset` | 90 (10 corners, 40 samples, 40 for the fault) | 5.7 us (10 trials of 570 ns) | 5.5 s | 6.1 s | 520 |
-| Total | | | | | 14,290 |
+| Total | | | | | 8,250 |
 
-The `drop` times are for its 5 ns step ceiling, two runs at a time on cores 1 and 2. The same decks with the 20 ns ceiling took 180.1 s and 179.7 s.
+The `clock` and `offset` times are those of the previous release, whose cells they simulate unchanged, measured under `taskset -c 0,1` with other jobs on the other cores.
 
-On two cores the sign-off's simulations take about 133 minutes, past CI's two-core limit of 110 minutes before the builds are counted. The 110 runs of the rows need 12,130 core-seconds, 101 minutes on two cores, and the faults stage about 32 minutes more, because `signoff` runs the ten `drop` runs of `no_low_rail_guard` one after another. That stage does not shrink with more cores: in the last CI run on eight cores it took 1747 s, 1677 s of them for those ten runs.
+The time of the same run depends on what else the machine is doing, by up to a factor of two. The previous release's `drop` deck at tt_85, which took 192.4 s in the previous measurement, took 108.7 s in the conditions above (103.5 s at ss_0), against 104.6 s for this release. The flag latch therefore did not change the rate, and the faster figures of this table come from the conditions. The 5 ns ceiling costs the `lowrail` bench 12 to 17 %: the previous release's deck with 20 ns took 107.9 s at tt_85 and 109.3 s at ss_0 in the same conditions. Inside the CI runs, with every core busy, one `drop` run of the fault took about 160 s.
 
-The extracted monitor runs at 5.80 s of one core per simulated microsecond in the drop bench at tt_85, 5.82 s/us at ss_0 and 6.00 s/us at ff_0 (199.0 s), against the required 1.2 s and the aim of 1 s. With the 20 ns ceiling it ran at 5.43 s/us at tt_85 and 5.42 s/us at ss_0, and the ff_0 run stopped. The drop deck of the previous release ran at 4.95 s/us at tt_85, 4.69 s/us at ss_0 and 5.13 s/us at ff_0 in the same conditions (203.1 s, 192.5 s and 210.5 s for 41 us), because it spent less of its time on rail changes, two in every 5 us against two in every 4 us. The rate stands as a miss of this release. The clock generator causes most of it (see below), and the leaner generators and faster integration settings that were tried stopped runs or threw the flag (see "Integration method" and "Stopped runs").
+The clean-clone CI runs of commit 84f6aa2 ran side by side. Under `taskset -c 0,1`, `.ci/run` took 6230 s (103.8 minutes, against CI's two-core limit of 110), with 5946 s in signoff's `brownout` stage: 4764 s for the rows and 1181 s for the faults. On cores 2 to 7 it took 3859 s (64.3 minutes, against the 60 minutes allowed on the whole machine), with 2058 s for the rows and 1599 s for the faults. `signoff` runs the ten `drop` runs of `no_low_rail_guard` one after another, so the faults stage takes about as long on six cores as on two.
+
+The extracted monitor runs at 3.16 s of one core per simulated microsecond in the drop bench at tt_85, 3.11 s/us at ss_0 and 3.28 s/us at ff_0 (108.7 s), against the required 1.2 s and the aim of 1 s. The rate stands as a miss of this release. The clock generator causes most of it (see below), and the leaner generators and faster integration settings that were tried stopped runs or changed figures (see "Integration method" and "Stopped runs").
 
 ### Where the time goes
 
