@@ -72,7 +72,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - The run tally's caps were below the benches' own simulated times at the plan's rate of 0.31 s per simulated microsecond, and the monitor's sign-off alone came near the CI limit.
      - The plan raised the caps, cut the monitor bench's cycles and held CI to 45 minutes on two cores. Measured on the extracted monitor, ngspice runs at about 4 to 6 s per simulated microsecond (``method=gear trtol=1``, KLU), 15 to 20 times the plan's rate, so the caps are still far too low. One ``drop`` run took 229.8 s against 10 s, one ``lowrail`` run 194.9 s against 8 s, one ``ramp`` run 384.9 s against 30 s and one ``clock`` run 14.8 s against 2 s. The mismatch rows ``deep_drop_mc`` and ``low_rail_margin_mc`` therefore run 10 samples, not 40.
-     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for this release, two runs at a time under ``taskset -c 2,3`` with four cores idle: ``drop`` 104.6 s for 33.15 us at tt_85, ``lowrail`` 121.1 s (5 ns ceiling), ``ramp`` 205.7 s (``doc/brownout/monitor.md``, "Simulation cost"). The previous release's ``drop`` deck took 108.7 s in the same conditions, against 192.4 s on a busier machine, so these times move by up to a factor of two with the load. CI prints every stage's time. ``signoff`` runs the ten ``drop`` runs of ``no_low_rail_guard`` one after another, so its faults stage takes about 27 minutes at any core count. The clean-clone CI run of commit 84f6aa2 under ``taskset -c 0,1`` took 103.8 minutes, inside the 110-minute limit, while a second run held the other six cores. That run took 64.3 minutes, past the 60 minutes allowed on the whole machine.
+     - Each figure is one ``ngspice -b run.sp`` or ``signoff sim ... --samples 0 -j 1`` under ``taskset -c 0,1`` (drop and ramp under ``taskset -c 4,5``) on the extracted netlist, with other jobs on the other cores. Measured again for this release, two runs at a time under ``taskset -c 2,3`` with four cores idle: ``drop`` 104.6 s for 33.15 us at tt_85, ``lowrail`` 121.1 s (5 ns ceiling), ``ramp`` 205.7 s (``doc/brownout/monitor.md``, "Simulation cost"). The previous release's ``drop`` deck took 108.7 s in the same conditions, against 192.4 s on a busier machine, so these times move by up to a factor of two with the load. CI prints every stage's time. ``signoff`` runs the ten ``drop`` runs of ``no_low_rail_guard`` one after another, so its faults stage takes about 27 minutes at any core count. The clean-clone CI run of commit 84f6aa2 under ``taskset -c 0,1`` took 103.8 minutes, inside the 110-minute limit, while a second run held the other six cores. That run took 64.3 minutes, past the 60 minutes allowed on the whole machine, and a later run of the same design on all eight cores alone took 37.4 minutes. The previous release's runs took 69.0 and 133.7 minutes on a busier machine, so the two-core margin is not safe.
    * - R10
      - Serious
      - A detector below the highest rail at which the comparator still decides correctly passes the drop bench's 100 mV grid, yet a rail that sags into the gap and stays there is decided on the comparator's own offset, 430 mV below the trip.

@@ -4,8 +4,8 @@ namespace eval flag {
     # Size roles: NMOS width, PMOS width and length (m)
     # The latch holds its state through two long, narrow inverters and is written on
     # both nodes at once by the write devices. Its loop stays weak against the node
-    # capacitance over one time step of the benches, so a step that crosses the end of
-    # the latch phase cannot land the solution in the other state.
+    # capacitance over one time step of the benches, which keeps a long step across
+    # the end of the latch phase from landing the solution in the other state.
     # The detector's pull-up is two PMOS of 3 um in series and its pull-down, gated by
     # vref, four NMOS of 4 um. The weak pulls toward the asserted state are two
     # vref-gated NMOS in series each, of 16 um on qb and of 4 um on bor_n. The pull on

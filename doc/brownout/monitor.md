@@ -209,7 +209,7 @@ The `clock` and `offset` times are those of the previous release, whose cells th
 
 The time of the same run depends on what else the machine is doing, by up to a factor of two. The previous release's `drop` deck at tt_85, which took 192.4 s in the previous measurement, took 108.7 s in the conditions above (103.5 s at ss_0), against 104.6 s for this release. The flag latch therefore did not change the rate, and the faster figures of this table come from the conditions. The 5 ns ceiling costs the `lowrail` bench 12 to 17 %: the previous release's deck with 20 ns took 107.9 s at tt_85 and 109.3 s at ss_0 in the same conditions. Inside the CI runs, with every core busy, one `drop` run of the fault took about 160 s.
 
-The clean-clone CI runs of commit 84f6aa2 ran side by side. Under `taskset -c 0,1`, `.ci/run` took 6230 s (103.8 minutes, against CI's two-core limit of 110), with 5946 s in signoff's `brownout` stage: 4764 s for the rows and 1181 s for the faults. On cores 2 to 7 it took 3859 s (64.3 minutes, against the 60 minutes allowed on the whole machine), with 2058 s for the rows and 1599 s for the faults. `signoff` runs the ten `drop` runs of `no_low_rail_guard` one after another, so the faults stage takes about as long on six cores as on two.
+The clean-clone CI runs of commit 84f6aa2 ran side by side. Under `taskset -c 0,1`, `.ci/run` took 6230 s (103.8 minutes, against CI's two-core limit of 110), with 5946 s in signoff's `brownout` stage: 4764 s for the rows and 1181 s for the faults. On cores 2 to 7 it took 3859 s (64.3 minutes, against the 60 minutes allowed on the whole machine), with 2058 s for the rows and 1599 s for the faults. `signoff` runs the ten `drop` runs of `no_low_rail_guard` one after another, so the faults stage takes about as long on six cores as on two. The clean-clone CI run of commit 9dbad5b on all eight cores, with nothing else on the machine, took 2246 s (37.4 minutes), with 1001 s for the rows and 1117 s for the faults.
 
 The extracted monitor runs at 3.16 s of one core per simulated microsecond in the drop bench at tt_85, 3.11 s/us at ss_0 and 3.28 s/us at ff_0 (108.7 s), against the required 1.2 s and the aim of 1 s. The rate stands as a miss of this release. The clock generator causes most of it (see below), and the leaner generators and faster integration settings that were tried stopped runs or changed figures (see "Integration method" and "Stopped runs").
 
