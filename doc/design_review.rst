@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. A third reading of the changed plan gave R9 to R12, and a reading of the simulation-cost change gave R13 to R17. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
+The monitor's plan was read twice before design work. The first reading gave findings R1 to R8, the second the cases S1 to S3. A third reading of the changed plan gave R9 to R12, a reading of the simulation-cost change gave R13 to R17, and a reading of the integration-setting change gave R18 to R24. Each row gives the failing case, the fix that the design carries, and the test or run that covers it. Where the covering part is not built yet, the row names that part, and the rule it must follow stands in the reason of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Serious
      - With the drop bench at its real 41 us and the trip-per-code transient added, the budget came to about 12,000 core-seconds at 1.5 s per simulated microsecond, past the two-core limit once the builds are counted.
      - The required rate is 1.2 s of one core per simulated microsecond, with an aim of 1 s, and the budget table holds every bench, check and fault of the sign-off.
-     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at 3.16 s per simulated microsecond at tt_85, 3.11 s at ss_0 and 3.28 s at ff_0 with ``method=gear trtol=1`` and the ``drop`` bench's 5 ns step ceiling, two runs at a time with four cores idle (5.8 to 6.0 s on a busier machine). With ideal phase sources in place of the clock generator the same deck ran at 1.33 s/us, so the generator causes most of the cost ("Where the time goes" there). This stands as a miss of the release.
+     - The rate is measured as the user time of one ``drop`` run over its simulated time (``doc/brownout/monitor.md``, "Simulation cost"). It is not met: the monitor runs at 3.16 s per simulated microsecond at tt_85, 3.11 s at ss_0 and 3.28 s at ff_0 with ``method=gear trtol=1`` and the ``drop`` bench's 5 ns step ceiling, two runs at a time with four cores idle (5.8 to 6.0 s on a busier machine). With ideal phase sources in place of the clock generator the same deck ran at 1.33 s/us, so the generator causes most of the cost ("Where the time goes" there). The damped trapezoidal rule runs a ``drop`` run in less than half the time but stops runs, and so does a leaner generator even under ``method=gear trtol=1``, because both let the steps grow long across the generator's delayed edges, where the Newton iteration diverges ("Stopped runs" there). This stands as a miss of the release.
    * - R15
      - Serious
      - A level that starts with ``bor_n`` already low reads an assert time of zero, which passes, and a monitor-bench trial that follows a failed release compares against a trip 20 mV higher.
@@ -113,6 +113,41 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - A step that ends 50 ns before the rising edge of ``clk`` meets a rule of 50 ns from every edge, yet phase 1 has already sampled the old rail, so a rising trial can leave the flag released and ``hysteresis_mv`` comes out near zero.
      - Every rail change starts at least 50 ns after a rising edge of ``clk`` and ends within 150 ns of it, inside the first 150 ns of phase 1.
      - The ``drop`` control script measures every rail change against the rising edge of ``clk`` before it on the waveforms and prints nothing when one breaks the rule. ``tests/test_benches.tcl`` refuses a fall that starts 49.25 ns after the edge, one that ends as ``clk`` rises and a return that ends 151.4 ns after the edge. The ``ramp`` bench has one slow ramp and no step. The ``lowrail`` bench still ends each fall as ``clk`` rises. A retimed version with the same measurement and three refusal tests (``tests/cases/lowrail_retimed/retimed.patch``) was built on this release's monitor, but 3 of the 10 runs that ended stopped with the 20 ns ceiling, and 1 of 8 with 5 ns, and a stopped run would leave a met row unmeasured. The monitor bench is not built yet.
+   * - R18
+     - Serious
+     - The faster settings failed at corners and samples outside tt_85, ss_0 and ff_0 (the plain trapezoidal rule released the ``ramp`` at 0.78 V at sf_85 and stopped ``drop`` at ss_0 sample 1), and the least ``margin_mv`` sits at an ss_0 sample, so three corners cannot admit a setting.
+     - A setting replaces ``method=gear trtol=1`` only after a whole sign-off under it agrees figure by figure, at every corner and sample, with a ``method=gear trtol=1`` sign-off of the same commit.
+     - Not reached: no faster setting was admitted, because each one stops runs (R20). The stop surveys in ``doc/brownout/monitor.md``, "Stops under the faster settings and a leaner generator", run every corner, the corners with the netlist's lines in another order and ten samples at ss_0 (``tests/cases/newton_study/survey.py``).
+   * - R19
+     - Serious
+     - A leaner clock generator, the next cost lever, would not have triggered the method study, although the generator changed the flag under faster settings.
+     - The study is repeated whenever any cell of ``brownout``, a bench, a step ceiling or the version of ngspice, KLU or the kit changes.
+     - The 50-transistor generator (``tests/cases/clock_study/lean_clockgen_50.patch``) was surveyed over the ``clock``, ``drop``, ``lowrail`` and ``ramp`` runs before it could be adopted, and it stopped 5 of 60 runs under ``method=gear trtol=1``, so it is not in the design. A pull of 14 um on ``qb`` was run under ``method=gear trtol=1`` only, because no other setting is in use, and it is not in the design (R22).
+   * - R20
+     - Serious
+     - A setting that stops one run in a hundred passes a whole sign-off of about 130 monitor-level runs one time in four, so one clean sign-off proves little, and stops depend on every detail of the netlist.
+     - Two whole sign-offs without a stop, one as extracted and one with the device lines in another order, before a setting or a shorter ceiling is adopted.
+     - ``tests/cases/newton_study/survey.py`` runs each corner in both line orders (``/r``). The damped trapezoidal rule stopped 6 of 30 ``drop`` runs with a 10 ns ceiling and 2 of 30 with 5 ns, so neither reached the two-sign-off test. The probe of ``tests/cases/newton_study/osdi_probe.c`` found the mechanism: a long step across the generator's delayed edges makes the Newton iterates overshoot by up to 9 V and the comparator's switched network diverge to NaN, from which every retry starts.
+   * - R21
+     - Serious
+     - Under the damped rule the step ceiling sets most time steps, so a shorter ceiling multiplies the points, and the probe's rates came from a loaded machine.
+     - Each bench's rate is given at the ceiling it uses on a quiet machine, and a shorter ceiling is taken only where a bench needs it and the two-core total still closes.
+     - The budget table in ``doc/brownout/monitor.md``, "Simulation cost", gives each bench's time at its own ceiling and names the load. The survey times of the damped rule (52.3 s a ``drop`` run at 10 ns and 59.4 s at 5 ns, against 131.0 s for ``method=gear trtol=1`` at 5 ns, eight runs at once) show the cost of a shorter ceiling.
+   * - R22
+     - Serious
+     - ``no_low_rail_guard`` was caught only because the 0.6 V level stayed unasserted at three ss_0 samples, where the lengthened pull on ``qb`` narrowly lost to the hold inverter, so a new setting or a change of the pull could hide the fault.
+     - The pull on ``qb`` is sized on design grounds, and the planted fault removes the whole guard: the detector's force input and both vref-gated pulls.
+     - ``tests/cases/pull_study/pull_study.py`` sizes the pull: 14 um is the shortest whose released latch stays released down to 0.5953 V at its worst corner (fs_0), 26.1 mV below the comparator's highest failing rail of 0.6214 V. The monitor keeps 16 um (40.2 mV), because with 14 um a ``lowrail`` run stopped in the simulator and left ``low_rail_margin`` without a figure. ``tests/faults/no_low_rail_guard.patch`` now removes the whole guard, and under it every corner and every ss_0 sample leaves a level of 0.6 V or below unasserted, so ``spec:deep_drop`` fails at all ten corners (``doc/brownout/monitor.md``, "Sizing the weak pulls"). Under the faster settings the fault was not run, because none is in use.
+   * - R23
+     - Minor
+     - The ``offset`` bench and the trip-per-code transient were not in the method comparison, and ``current_ua`` and ``false_trips`` had no agreement band.
+     - ``offset`` keeps ``method=gear trtol=1``, ``current_ua`` agrees within 0.1 uA, and ``false_trips``, codes and trip-per-code results match exactly.
+     - ``offset`` runs with ``method=gear trtol=1`` (``benches/control/offset.ctl``). The monitor bench, the ripple bench and the trip-per-code transient are not built yet (``unbuilt:brownout:calibration``, ``unbuilt:brownout:ripple_bench``, ``unbuilt:tool:trip_code_agreement``).
+   * - R24
+     - Minor
+     - The budget text said that CI would pass its limits where it meant exceed them, put 120 minutes against the two-core limit of 110, and miscounted the cores per fault.
+     - The text of the plan is corrected.
+     - Reading. The project's own budget table in ``doc/brownout/monitor.md`` uses the limits of 60 and 110 minutes.
 
 The S2 and S3 figures were made by this run, from the project's root after ``make netlist``::
 

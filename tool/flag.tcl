@@ -8,8 +8,12 @@ namespace eval flag {
     # the end of the latch phase from landing the solution in the other state.
     # The detector's pull-up is two PMOS of 3 um in series and its pull-down, gated by
     # vref, four NMOS of 4 um. The weak pulls toward the asserted state are two
-    # vref-gated NMOS in series each, of 16 um on qb and of 4 um on bor_n. The pull on
-    # qb is long, because the hold inverter that it works against is weak.
+    # vref-gated NMOS in series each, of 16 um on qb and of 4 um on bor_n. A release
+    # stays released against the pull on qb at every corner and sample down to 40 mV
+    # below the comparator's highest failing rail. With 14 um, the strongest pull that
+    # keeps 20 mV, a low-rail run stopped in the simulator, so 16 um is kept. The pull
+    # on bor_n loses to the output driver wherever a release is written, and its length
+    # is set by the current it draws while the flag is released.
     variable roles {
         logic     {0.3e-6 0.6e-6 0.13e-6}
         write     {1.0e-6 1.0e-6 0.13e-6}

@@ -37,7 +37,7 @@ The flag is held in a latch of two long, narrow inverters (0.15/2 um) between `q
 
 The comparator's outputs are both low while `pl` is low, so the latch holds the decision for the whole cycle. `qb` carries a MOS capacitor to ground and `q` one to the rail. Two vref-gated NMOS pairs pull `qb` (0.15/16 um each) and `bor_n` (0.15/4 um each) toward the asserted state. Because their gates sit at 0.6 V, they stay above threshold at rails of 0.3 V, where every rail-driven gate is deep in weak inversion. At a normal rail they lose to the hold inverter and the output driver.
 
-The hold inverters are weak on purpose. An earlier latch of a NOR3 and an AOI21 with 1 to 2 um devices was thrown between its states by time steps that crossed the end of the latch phase (see "Integration method"). With the weak loop, the loop can move little charge within one step against the capacitance of `q` and `qb`, and the same steps leave the latch in its state. The pull on `qb` is long because the hold inverter it works against is weak. With 0.15/4 um devices there, as on `bor_n`, the pull won against the hold at rails up to about 0.6 V at ss_0 and took over the detector's task, so the `no_low_rail_guard` fault asserted every level in all 16 of its `drop` runs that were run (ss_0, its first eight samples and eight of the ten corners). With 0.15/16 um the fault leaves the 0.6 V level unasserted at ss_0 samples 3, 6 and 7.
+The hold inverters are weak on purpose. An earlier latch of a NOR3 and an AOI21 with 1 to 2 um devices was thrown between its states by time steps that crossed the end of the latch phase (see "Integration method"). With the weak loop, the loop can move little charge within one step against the capacitance of `q` and `qb`, and the same steps leave the latch in its state. The pulls are sized below.
 
 | Port | Direction | Description |
 | --- | --- | --- |
@@ -47,6 +47,27 @@ The hold inverters are weak on purpose. An earlier latch of a NOR3 and an AOI21 
 | `bor_n` | output | Flag, low while asserted |
 | `hyst` | output | High while asserted |
 
+### Sizing the weak pulls
+
+A pull toward the asserted state must lose to every release write, at every corner and sample, down to the lowest rail at which the comparator still decides. Within that, it should be as strong as it can be, because at a rail too low for the comparator it backs up the detector. The lowest working rail is taken as the comparator's highest failing rail over the corners and samples, 0.6214 V at ss_0 (the `lowrail` bench of the last clean-clone CI run).
+
+`tests/cases/pull_study/pull_study.py` tests this on the extracted flag cell (`signoff extract signoff/brownout.toml brownout_flag`) with the pulls given trial lengths and the detector's force cut off the latch, as `tests/faults/no_low_rail_guard.patch` does, so that every release write reaches the latch. A trial asserts the latch at 1.2 V, lowers the rail to the trial level, writes a release with a 20 ns pulse on `outp` and reads the latch 3 us later. For each corner and each of the ten samples at ss_0, the script bisects the highest rail at which the latch does not stay released, to 2 mV. The table gives the worst case of each length of the pull on `qb`, from `pull_study.py build/extracted/brownout_flag.spice OUT L 200 CASES latch`, where 200 um leaves the pull on `bor_n` out. The 14 um row comes from the cell drawn with 14 um, and the others from the same cell with the pull's length changed in its netlist.
+
+| Pull on `qb`, each device | Worst corner | Worst sample at ss_0 | Below 0.6214 V by |
+| --- | --- | --- | --- |
+| 0.15/10 um | 0.6344 V (fs_0) | 0.6141 V (sample 4) | fails at fs_0 |
+| 0.15/12 um | 0.6125 V (fs_0) | 0.5984 V (sample 4) | 8.9 mV |
+| 0.15/14 um | 0.5953 V (fs_0) | 0.5875 V (sample 4) | 26.1 mV |
+| 0.15/16 um (the monitor's) | 0.5812 V (fs_0) | 0.5766 V (sample 4) | 40.2 mV |
+
+A margin of at least 20 mV covers the 3 mV resolution of the failing rail, the 2 mV of this bisection and the 14 mV spread of the ten samples, which 40 samples would widen somewhat. By that rule 0.15/14 um is the strongest pull, and 12 um, with 8.9 mV, is too strong. The pull draws its current while the flag is released, 0.20 uA at ff_85 with 14 um and 0.18 uA with 16 um (an operating point of the two devices with their gates at 0.6 V and 1.2 V across them).
+
+The monitor keeps 0.15/16 um, 40.2 mV inside the rule, because the sign-off of the monitor with 14 um lost a met row to a stopped run. `signoff run signoff/brownout.toml` on that monitor stopped the `lowrail` run at tt_0 at 0.124 us, while the rail was still rising from 0 V, and the `ramp` run at tt_85 at 87.6 us, so `low_rail_margin` had no figure at tt_0 (see "Stopped runs"). The runs that finished met every row: the least `margin_mv` was 105.7 mV and the longest `assert_us` 0.966 us. A pull of 14 um stays the design's choice once the simulator's stops are gone.
+
+The pull on `bor_n` loses to the output driver wherever a release can be written. With the pull on `qb` left out and the pull on `bor_n` at 0.15/0.13, 0.25, 0.5, 1, 2 and 4 um, the highest rail at which `bor_n` does not stay released is 0.5656 V (ss_0 sample 6) in every case, the same rail at which the latch alone, without any pull, no longer takes the release write. Its strength is therefore bounded by the current it draws while released: 0.66 uA at ff_85 with 4 um, and 4.3 uA with 0.5 um, which the supply current cannot carry. It stays at 0.15/4 um.
+
+`tests/faults/no_low_rail_guard.patch` removes the whole guard: the detector's force input and both pulls. In `signoff sim signoff/brownout.toml drop` on a patched copy, every corner and every sample at ss_0 left a level unasserted: 0.5 V and below at tt_0, ss_0, ss_85, fs_0 and at nine samples, 0.6 V and below at sample 4, 0.4 V and below at tt_85, ff_0, fs_85, sf_0 and sf_85, and 0.3 V at ff_85. The fault's entry therefore fails `spec:deep_drop`, which all ten corners break.
+
 ## Low-rail detector
 
 The detector's node `s` sits between two PMOS of 0.15/3 um in series, gates on `vss`, and four NMOS of 0.15/4 um in series, gates on `vref`. The PMOS current falls with the rail, and the NMOS current does not, so `s` drops below half the rail once the rail falls under a threshold near `|Vtp| + Vtn` plus the overdrive that the ratio sets. An inverter turns `s` into `low`. Because the comparator also fails at a rail set by the same thresholds (its preamplifier needs a VGS and a VSG in series, and its gates need the rail to exceed `vref` by a threshold), the detector's threshold follows the comparator's failing rail over the corners.
@@ -55,17 +76,17 @@ The detector's static current flows through the NMOS stack while the rail is hig
 
 ## Bench timing
 
-Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us with a 5 ns step ceiling, where the other benches use 20 ns (see "Stopped runs").
+Every rail change in the `drop` bench takes 100 ns, starts at least 50 ns after a rising edge of `clk` and ends within 150 ns of that edge, inside the first 150 ns of phase 1. The next decision then compares a rail that was steady through both of its phases. The control script finds where each change leaves and reaches its levels by 1 mV and where `clk` rises 1 mV above ground before it, and prints no figure when a change breaks the rule. The flag has three decisions at the full rail before the first fall. Each level holds for two decisions, and the rail returns to 1.2 V for two more before the next fall, so a comparator that needs two decisions to recover is still measured. A level is timed only when `bor_n` was released as the rail started to fall, and its time runs to the last fall of `bor_n` through half the level before the rail returns. A run simulates 33.15 us with a 5 ns step ceiling, as the `lowrail` bench does, where the `ramp` and `clock` benches use 20 ns (see "Stopped runs").
 
-The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. It now runs with the 5 ns step ceiling of the `drop` bench, because with 20 ns its run at ff_85 stopped at 30.3 us on this release's monitor, where it had not stopped with the earlier flag latch. A retimed version was built on this release's monitor (`tests/cases/lowrail_retimed/retimed.patch`). Its falls and returns run from 50 to 150 ns after a rising edge of `clk`, each trial holds its level through one decision and gives two at the full rail, and 19 trials of 3 us take about 56 us. Its control script measures every change against `clk` as the `drop` bench does, and three tests refuse a fall that starts 49.8 ns after the edge, one that ends as `clk` rises and a return that ends 150.7 ns after the edge. With the 20 ns ceiling, 3 of the 10 runs that ended before the study was stopped had stopped (ff_85 at 50.2 us, fs_0 at 6.1 us, ss_0 sample 7 at 30.1 us), and with a 5 ns ceiling 1 of 8 (ss_85 at 53.2 us). A stopped run would leave the met rows `low_rail_margin` or `low_rail_margin_mc` without a figure, so the retimed bench is not in this release. Where its runs finished with the 20 ns ceiling, `margin_mv` came out at 142.7 mV at ss_0, 335.4 mV at tt_85 and 390.6 mV at ff_0, against 125.3, 323.8 and 371.0 mV from the bench as it stands.
+The `lowrail` bench still ends each fall as `clk` rises and gives the comparator one decision at the full rail between trials. It now runs with the 5 ns step ceiling of the `drop` bench, because with 20 ns its run at ff_85 stopped at 30.3 us on the monitor with the 16 um pull, where it had not stopped with the earlier flag latch. A retimed version was built on the monitor with the 16 um pull (`tests/cases/lowrail_retimed/retimed.patch`). Its falls and returns run from 50 to 150 ns after a rising edge of `clk`, each trial holds its level through one decision and gives two at the full rail, and 19 trials of 3 us take about 56 us. Its control script measures every change against `clk` as the `drop` bench does, and three tests refuse a fall that starts 49.8 ns after the edge, one that ends as `clk` rises and a return that ends 150.7 ns after the edge. With the 20 ns ceiling, 3 of the 10 runs that ended before the study was stopped had stopped (ff_85 at 50.2 us, fs_0 at 6.1 us, ss_0 sample 7 at 30.1 us), and with a 5 ns ceiling 1 of 8 (ss_85 at 53.2 us). A stopped run would leave the met rows `low_rail_margin` or `low_rail_margin_mc` without a figure, so the retimed bench is not in this release. Where its runs finished with the 20 ns ceiling, `margin_mv` came out at 142.7 mV at ss_0, 335.4 mV at tt_85 and 390.6 mV at ff_0, against 125.3, 323.8 and 371.0 mV from the bench as it stands.
 
 ## Integration method
 
 Every bench runs with `method=gear trtol=1`. With the weak-loop flag latch, the `drop`, `lowrail` and `clock` figures agreed between that setting and the trapezoidal rule wherever a trapezoidal run finished. The `ramp` figure does not, because the trapezoidal rule throws the comparator's own latch, and the trapezoidal rule stopped three of the nine monitor-level runs below. Neither faster setting is therefore used.
 
-The table compares the benches at tt_85, ss_0 and ff_0 on the extracted monitor. The first two columns were made with the latch before its pull on `qb` was lengthened from 4 um to 16 um (see "Flag latch and outputs"), and the last column with the latch of this release, under `method=gear trtol=1` only. Each column comes from `signoff sim signoff/brownout.toml drop lowrail ramp clock --corner tt_85,ss_0,ff_0 --samples 0 --out OUT` in a copy of the project, with the option line of `benches/control/drop.ctl`, `lowrail.ctl`, `ramp.ctl` and `clock.ctl` left as it was (`method=gear trtol=1`) or changed to `option rshunt=1e12` (trapezoidal rule, default tolerances), followed by `make views netlist`. The trapezoidal `ramp` and `clock` figures come from the same copy run at every corner. The first two columns ran `lowrail` with the 20 ns ceiling and the last with 5 ns. Drop times are in us from 1.0 V down to 0.3 V. The `lowrail` figures are the detector's threshold, the comparator's highest failing rail and `margin_mv`.
+The table compares the benches at tt_85, ss_0 and ff_0 on the extracted monitor. The first two columns were made with the latch before its pull on `qb` was lengthened from 4 um to 16 um (see "Flag latch and outputs"), and the last column with the 16 um pull of the previous release, under `method=gear trtol=1` only. Each column comes from `signoff sim signoff/brownout.toml drop lowrail ramp clock --corner tt_85,ss_0,ff_0 --samples 0 --out OUT` in a copy of the project, with the option line of `benches/control/drop.ctl`, `lowrail.ctl`, `ramp.ctl` and `clock.ctl` left as it was (`method=gear trtol=1`) or changed to `option rshunt=1e12` (trapezoidal rule, default tolerances), followed by `make views netlist`. The trapezoidal `ramp` and `clock` figures come from the same copy run at every corner. The first two columns ran `lowrail` with the 20 ns ceiling and the last with 5 ns. Drop times are in us from 1.0 V down to 0.3 V. The `lowrail` figures are the detector's threshold, the comparator's highest failing rail and `margin_mv`.
 
-| Bench | Corner | 4 um pull, `method=gear trtol=1` | 4 um pull, trapezoidal | This release, `method=gear trtol=1` |
+| Bench | Corner | 4 um pull, `method=gear trtol=1` | 4 um pull, trapezoidal | 16 um pull, `method=gear trtol=1` |
 | --- | --- | --- | --- | --- |
 | `clock` | tt_85 | gap 33.47 ns, width 455.83 ns | 31.66 ns, 455.35 ns | the clock generator is unchanged |
 | `clock` | ss_0 | 30.00 ns, 459.32 ns | 27.51 ns, 458.33 ns | |
@@ -138,7 +159,7 @@ Where the decisions were recorded (every run but the six of `smooth_phases.spice
 
 Leaner clock generators were tried again. One has one slow stage per gap with a 2.5 um MOS capacitor, two inverters in the `pl` path and an advance stage of a slow inverter and two logic inverters (56 transistors, `tests/cases/clock_study/lean_clockgen_56.patch`). It was laid out (drc, lvs, pex and lef pass, 648.0 um2 against 785.8 um2), and its schematic met `clock_gap` (11.04 ns at ff_0) and `clock_width` (477.5 ns at ss_85). Four of the first nine runs of signoff's decks on its extracted monitor stopped (`ramp` at sf_85, ff_85 and tt_0, `lowrail` at fs_85), where the committed generator stops only the `ramp` run at sf_85. The other has a 0.5 um inverter in place of the slow advance inverter and one logic inverter fewer (54 transistors, `lean_clockgen_54.spice`, written by `write_lean_clockgen.py`). In the 8 us deck above, as a schematic netlist, its flag under the trapezoidal rule and under gear with the default `trtol` differed from `method=gear trtol=1` at tt_85 (0001100 against 1001100, under both) and at ff_0 (0001000 and 0011101 against 0001100), and agreed at ss_0. Neither generator is in this release.
 
-Adding capacitance alone does not cure it. With linear capacitors of 200 fF from `q` and `qb` to ground added to the earlier latch in the same study deck, gear with the default `trtol` still threw the flag at ff_0: one step of 4.45 ns, from 3.1321 to 3.1365 us, crossed the end of the latch phase and took `q` from 0 to 0.68 V and `qb` from 1.2 to 0.54 V, a point between the latch's two states from which it settled asserted. The strong devices of the NOR3 and the AOI21 make the latch's loop gain over such a step far larger than one, so the equations of the step can have a solution near each state and between them, and the Newton iteration can end at any of them. With a weak loop, every run of the study below left the latch in its state. The weak-loop latch was tried the same way before it was drawn, first with the 4 um pull on `qb` of the earlier latch. `tests/cases/clock_study/run_variant.py` takes a folder that `run_study.py` wrote, replaces the 14 devices of the earlier latch (its NOR3, its AOI21 and their MOS loads, `X34,X63,X76,X101,X130,X157,X205,X209,X215,X231,X274,X323,X404,X455` in the extracted monitor of the previous release) by the lines of `weak_latch_lines.spice`, sets the option line and runs the deck again. With the extracted clock generator in place (`run_study.py ... extracted "option rshunt=1e12" 20n`), the earlier latch gave 1011100 at tt_85, 0001100 at ss_0 and 0000100 at ff_0 under the trapezoidal rule. The weak-loop latch gave the reference flag in all nine runs at the three corners under `method=gear trtol=1`, the trapezoidal rule and gear with the default `trtol`. With the 16 um pull of this release (`weak_latch_16um_pull.spice`, with `X15,X184` added to the devices taken out), the six runs under the trapezoidal rule and gear with the default `trtol` gave the reference flag as well. A first version that wrote only one node of the latch also kept the flag, but after a release at ss_0 its `qb` took 13 ns to rise, against a latch phase of about 28 ns, so the committed latch writes both nodes.
+Adding capacitance alone does not cure it. With linear capacitors of 200 fF from `q` and `qb` to ground added to the earlier latch in the same study deck, gear with the default `trtol` still threw the flag at ff_0: one step of 4.45 ns, from 3.1321 to 3.1365 us, crossed the end of the latch phase and took `q` from 0 to 0.68 V and `qb` from 1.2 to 0.54 V, a point between the latch's two states from which it settled asserted. The strong devices of the NOR3 and the AOI21 make the latch's loop gain over such a step far larger than one, so the equations of the step can have a solution near each state and between them, and the Newton iteration can end at any of them. With a weak loop, every run of the study below left the latch in its state. The weak-loop latch was tried the same way before it was drawn, first with the 4 um pull on `qb` of the earlier latch. `tests/cases/clock_study/run_variant.py` takes a folder that `run_study.py` wrote, replaces the 14 devices of the earlier latch (its NOR3, its AOI21 and their MOS loads, `X34,X63,X76,X101,X130,X157,X205,X209,X215,X231,X274,X323,X404,X455` in the extracted monitor of the previous release) by the lines of `weak_latch_lines.spice`, sets the option line and runs the deck again. With the extracted clock generator in place (`run_study.py ... extracted "option rshunt=1e12" 20n`), the earlier latch gave 1011100 at tt_85, 0001100 at ss_0 and 0000100 at ff_0 under the trapezoidal rule. The weak-loop latch gave the reference flag in all nine runs at the three corners under `method=gear trtol=1`, the trapezoidal rule and gear with the default `trtol`. With the 16 um pull of the previous release (`weak_latch_16um_pull.spice`, with `X15,X184` added to the devices taken out), the six runs under the trapezoidal rule and gear with the default `trtol` gave the reference flag as well. A first version that wrote only one node of the latch also kept the flag, but after a release at ss_0 its `qb` took 13 ns to rise, against a latch phase of about 28 ns, so the committed latch writes both nodes.
 
 ## Stopped runs
 
@@ -146,7 +167,7 @@ Some runs stop with "timestep too small", after which `signoff` has no figure fr
 
 The stop comes from the Newton iteration right after a switching event in the comparator or the clock generator, taken with a step of 3 to 20 ns. The iteration diverges, and the solution becomes NaN (after one stop, 5221 of the 16258 Jacobian entries were NaN). The kit's PSP model has no voltage limiting, so an iterate far outside the rails gives currents of up to about 1e44 A. No smaller step recovered from a stop in any of these runs. Which runs stop depends on every detail of the netlist and the settings: a ramp that ends 1e-8 ns later, or a shunt of 1e11 ohm in place of 1e12 ohm, lets a stopping run go on. Every setting of the study above stopped some runs, `method=gear trtol=1` included.
 
-No smaller step recovers because of the way ngspice runs the kit's models. PSP and the rhigh model are compiled Verilog-A, loaded through ngspice's OSDI interface, and that interface evaluates every such device at the solution of the last Newton iteration, also at the first iteration of a retried time point. ngspice's own device models start a time point from values predicted from the accepted points instead. When a time point fails, ngspice shortens the step by eight and tries again but leaves the diverged iterate in place, so every retry starts from it and fails, until the step is too small. This was read in the public ngspice source (the OSDI load routine and the transient loop) and not traced in the installed build. No option of ngspice that restores the last accepted solution was found, so a circuit change or a setting can make the stops rarer or move them, but not remove them.
+No smaller step recovers because of the way ngspice runs the kit's models. PSP and the rhigh model are compiled Verilog-A, loaded through ngspice's OSDI interface, and that interface evaluates every such device at the solution of the last Newton iteration, also at the first iteration of a retried time point. ngspice's own device models start a time point from values predicted from the accepted points instead. When a time point fails, ngspice shortens the step by eight and tries again but leaves the diverged iterate in place, so every retry starts from it and fails, until the step is too small. This was first read in the public ngspice source (the OSDI load routine and the transient loop). The probe of the next subsection then showed it in the installed build: in the `drop` run at fs_0 examined there, the first evaluation of the retry at 11.12525 us, one eighth of the failed step, already sees NaN on the transistors' terminals, and so does every evaluation of the retries after it. No option of ngspice that restores the last accepted solution was found, so a circuit change or a setting can make the stops rarer or move them, but not remove them.
 
 | Monitor and benches | Runs | Stopped |
 | --- | --- | --- |
@@ -163,12 +184,13 @@ No smaller step recovers because of the way ngspice runs the kit's models. PSP a
 | Weak-loop latch with the 4 um pull, `method=gear trtol=1`, `signoff sim ... --corner tt_85,ss_0,ff_0 --samples 0` | 3 `drop`, 3 `lowrail`, 3 `ramp` runs | none |
 | The same latch, trapezoidal rule, same command | 3 `drop`, 3 `lowrail` and 10 `ramp` runs, and the first `drop` runs at the other corners | `drop` at ss_0 (3.13 us), ff_0 (9.13 us), sf_85 (9.15 us) and ss_0 sample 1 (5.14 us), `lowrail` at ss_0 (17.2 us), `ramp` at fs_0, fs_85, ss_85 and sf_0 |
 | The same latch, gear with the default `trtol` | the first `ramp` run to end | tt_0 (68.1 us) |
-| This release, retimed `lowrail` bench (`tests/cases/lowrail_retimed/retimed.patch` with 20 ns in place of 5 ns) | the 10 runs that ended of its 20 | 3: ff_85 (50.2 us), fs_0 (6.1 us), ss_0 sample 7 (30.1 us) |
+| Weak-loop latch with the 16 um pull, retimed `lowrail` bench (`tests/cases/lowrail_retimed/retimed.patch` with 20 ns in place of 5 ns) | the 10 runs that ended of its 20 | 3: ff_85 (50.2 us), fs_0 (6.1 us), ss_0 sample 7 (30.1 us) |
 | The same with a 5 ns ceiling | the 8 runs that ended of its 20 | ss_85 (53.2 us) |
-| This release, `lowrail` bench as in the previous release, 20 ns ceiling | 20 runs | ff_85 (30.3 us) |
-| This release, `lowrail` bench with the 5 ns ceiling | 20 runs | none |
-| This release, `drop` bench (5 ns ceiling) | 20 runs, and the 11 runs at ss_0 and its samples of the `no_low_rail_guard` fault | none |
-| This release, `ramp` bench (20 ns ceiling) | the runs at tt_85, ss_0 and ff_0 | ff_0 (46.2 us) |
+| Weak-loop latch with the 16 um pull, `lowrail` bench as in the previous release, 20 ns ceiling | 20 runs | ff_85 (30.3 us) |
+| Weak-loop latch with the 16 um pull, `lowrail` bench with the 5 ns ceiling | 20 runs | none |
+| Weak-loop latch with the 16 um pull, `drop` bench (5 ns ceiling) | 20 runs, and the 11 runs at ss_0 and its samples of the `no_low_rail_guard` fault | none |
+| Weak-loop latch with the 16 um pull, `ramp` bench (20 ns ceiling) | the runs at tt_85, ss_0 and ff_0 | ff_0 (46.2 us) |
+| The same latch with a 14 um pull on `qb`, `signoff run signoff/brownout.toml` | 20 `drop`, 20 `lowrail` and 10 `ramp` runs | `lowrail` at tt_0 (0.124 us), `ramp` at tt_85 (87.6 us) |
 
 `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop: the extracted comparator and clock generator with an ideal tap at ss_0, gear with the default `trtol`. It stops at 0.2823 us, and `tests/test_stop_case.tcl` runs it. The stop is on a knife edge, so the deck may run on with another ngspice or KLU build.
 
@@ -177,6 +199,39 @@ A run stops when a long step crosses a switching event that no source breakpoint
 The stop stays a knife-edge event. A 10 ns ceiling stopped the first 8 us of the tt_85 deck at 3.13 us, and a 1 ns ceiling the ff_85 deck at 6.13 us, although both run through at 20 ns and at 5 ns. With the earlier flag latch the `lowrail` and `ramp` benches kept the 20 ns ceiling. None of the 20 `lowrail` runs stopped, and of the ten `ramp` runs only the one at sf_85 (at 77.1 us), which left the stretch row `ramp` without a figure at that corner. That row is printed and gates nothing. With the weak-loop latch the `lowrail` run at ff_85 stopped at 20 ns, so the `lowrail` bench moved to 5 ns as well, and the `ramp` bench keeps 20 ns.
 
 The rows that a stopped run leaves without a figure stay in `signoff/pending`, and a row that is met can lose its figure after any change of the monitor. Starting the benches from the operating point at the full rail and the sparse solver were tried and do not prevent it. A shunt of 1e11 ohm let the examined stop go on, but it moves the tap at code 16 by 0.37 to 0.61 mV, so it is not used.
+
+### What the Newton iteration does before a stop
+
+`tests/cases/newton_study/osdi_probe.c` wraps the kit's PSP library for ngspice and writes every transistor that it evaluates with a terminal past a set voltage, and `iterates.py` in the same folder groups those lines into Newton iterations and prints the nets that moved most in each. `probe_run.sh RUN_FOLDER STOP_TIME OUT` builds the probe with gcc and repeats a stopped run with it. The run examined here is the `drop` run at fs_0 under the damped trapezoidal rule with a 10 ns ceiling, `signoff sim signoff/brownout.toml drop --corner fs_0 --samples 0` in a copy of the project whose `drop.ctl` holds `option xmu=0.4 rshunt=1e12` and `tran 1n $&stop_time 0 10n uic`. It stops at 11.124 us, 24 ns after a rising edge of `clk`, at the same time with the netlist's device lines in another order.
+
+- The last accepted step is 7.5 ns long. It ends while `y2`, the second node of a gap stage, crosses the threshold of the 0.5 um inverter after it. The next step, 10 ns long, spans the whole end of the gap: `y3`, `d2`, `q1`, the five stages of the `pl` path and the three of the `p1a` path.
+- The iteration carries the edge one gate further at each iteration. A gate whose transistor is saturated where the step starts overshoots by about its saturation current over its output conductance, because over 10 ns the node's capacitance adds little conductance. `q1i` and `pln` reach -2.2 V in the 4th iteration, `pl2` (after the 0.5 um stage) -6.0 V in the 6th, `pl` -8.8 V in the 8th and `p1ab` -7.1 V in the 10th.
+- The junctions of each such node pull it back to about -1 V in the next iteration, but the comparator has followed by then. The latch's `qp`, `sp` and tail reach -9 V in the 10th iteration. In the 13th, with the auto-zero switches half on, the preamplifier's first stage gives `tail1` -2270 V, `in1n` 980 V and the flying capacitor's plate `a2` 817 V, one iteration later its nets stand near 1e12 V, and then the solution is NaN. Every retry starts from it, as described above.
+
+The probe on a stop of the 50-transistor generator below (its `drop` run at ss_0 sample 7, under `method=gear trtol=1` with the 5 ns ceiling, 2.6 ns into the failing step) shows the same sequence at the start of phase 2: `p2b` overshoots to -0.6 V and, one iteration later, `p2` to -11,300 V, which then spreads through the comparator.
+
+A stop therefore needs three things at once: a step of some nanoseconds, a chain of gates that switches inside it, and the comparator's switched capacitor network at the end of that chain. The comparator alone does not do it. With the clock generator replaced by ideal phase sources, no run stopped under the damped trapezoidal rule with a 10 ns ceiling (`ideal_phases.spice`, every edge on a source breakpoint), and none stopped either when the four edges that end a gap were steep functions of time between breakpoints (`smooth_phases.spice`), where ngspice reaches them with long steps as it reaches the generator's own delayed edges. A voltage source does not overshoot, and the generator's drivers do.
+
+### Stops under the faster settings and a leaner generator
+
+`tests/cases/newton_study/survey.py` runs the `drop` deck that `signoff sim` wrote at tt_85 at other corners, mismatch samples and line orders under one option line and ceiling, and counts the runs that stop. Each row below is one such survey of the monitor with the 16 um pull on `qb`, `survey.py build/signoff/brownout/spec/drop/tt_85 OUT "OPTIONS" CEILING RUNS 8`, eight runs at a time on eight cores, with `PHASES=FILE` where the clock generator is replaced. The 30 runs are the ten corners, the ten corners with the device lines in another order (`/r`) and the ten samples at ss_0. The user times are means over the runs that finished, with seven other runs on the machine, and are about half again the times of a quiet machine.
+
+| Clock generator and setting | Stopped | User time of one run |
+| --- | --- | --- |
+| Extracted, `method=gear trtol=1`, 5 ns (as committed) | none of 30 | 131.0 s |
+| Extracted, `xmu=0.4`, 10 ns | 6 of 30: ss_85 and fs_0 in both line orders (13.165 us and 11.124 us), ss_0 samples 3 and 7 | 52.3 s |
+| Extracted, `xmu=0.4`, 5 ns | 2 of 30: ff_0 (3.119 us), ss_0 sample 6 (11.127 us) | 59.4 s |
+| `ideal_phases.spice`, `xmu=0.4`, 10 ns | none of 30 | 37.4 s |
+| `smooth_phases.spice`, `xmu=0.4`, 10 ns | none of 30 | 27.1 s |
+
+The damped rule stops the same runs whatever the order of the netlist's lines, so these stops are not a matter of rounding. They come from the generator's delayed edges, which the damped rule reaches with the full ceiling because the slow ramps before them have no curvature that its error estimate sees. Other changes were surveyed with a first version of the same script on the `drop` runs at the ten corners and ss_0 samples 1 to 10 (and 11 to 30 where named), none of which removed the stops:
+
+- every node that only source and drain terminals touch (the gates' inner nodes and the detector's and the latch's stacks, 17 nets) given 1 pF to ground: 6 of 40 stopped, samples 1 to 30 included;
+- every wiring capacitor between two signal nets moved to ground on both nets: 2 of 20;
+- `option cshunt=1e-15` (1 fF on every node): 2 of 20 at five corners, where the same runs without it stopped 5 of 20;
+- the damped rule with `trtol=1`: 3 of 40, at 89 s a run, slower than `method=gear trtol=1`.
+
+The committed clock generator with a shorter gap (`gap_cap` 0.6 um square, gap 12.7 ns at ff_0) stopped 9 of the 60 `drop`, `lowrail` and `ramp` runs of `signoff sim signoff/brownout.toml drop lowrail ramp` in a copy of the project whose three control scripts held the damped rule and a 10 ns ceiling (5 `ramp`, 2 `drop` and 2 `lowrail` runs), because the end of its gap now falls where the steps after the rising edge of `clk` have grown to 5 to 7 ns. A leaner generator of 50 transistors (`tests/cases/clock_study/lean_clockgen_50.patch`: one slow inverter of 0.15/4 um on a 2.5 um MOS capacitor sets both gaps, a high-threshold inverter on the same node ends `pl` first, and `p1a` and `p1` wait for `pl` through three-input NOR gates) was laid out and passes drc, lvs, pex and lef in 745.7 um2 against 785.8 um2. Its clock bench gave a least gap of 10.6 ns (ff_0) and a shortest phase of 453.1 ns (ss_85), and its `drop` runs took 93 to 96 s against 125 to 138 s for the committed generator, six runs at a time. Under `method=gear trtol=1` with the committed ceilings it stopped 5 of the 60 runs of `signoff sim signoff/brownout.toml clock drop lowrail ramp` (`drop` at ss_0 sample 7, `lowrail` at ss_0 sample 5, `ramp` at fs_85, ss_85 and tt_0), where the committed generator stopped one `ramp` run of 60 in the last clean-clone CI run. With fewer edges per cycle, the steps grow longer between them, and the generator's many edges are what keeps the committed setting's steps short. It is not in this release.
 
 ## Figures
 
