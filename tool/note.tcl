@@ -104,8 +104,31 @@ proc note::prediction_file {path result} {
     write_file $path [join $lines "\n"]
 }
 
+# Section on the keys that the tool derived, empty when the target file gives them all
+proc note::derived {derived keys} {
+    set rows {}
+    foreach key $keys {
+        if {![dict exists $derived $key]} continue
+        dict with derived $key {}
+        set shown [expr {[llength $sources] ? "`$rule`" : "fixed"}]
+        lappend rows [format "| `%s` | %s %s | %s |" $key [format %.4g [expr {$value / $scale}]] $unit $shown]
+    }
+    if {![llength $rows]} {
+        return {}
+    }
+    set t {}
+    lappend t "## Derived targets" ""
+    lappend t "The target file leaves out the keys below, so the tool set each of them by its rule, either a fixed value or a formula of the keys that the file gives. A key that you give in the target file is used as it stands."
+    lappend t ""
+    lappend t "| Key | Value | Rule |"
+    lappend t "| --- | --- | --- |"
+    lappend t {*}$rows
+    lappend t ""
+    return $t
+}
+
 # Sizing note of the divider
-proc note::divider {path target result} {
+proc note::divider {path target result {derived {}}} {
     set sizes [dict get $result sizes]
     set counts [dict get $result counts]
     set prediction [dict get $result prediction]
@@ -121,6 +144,7 @@ proc note::divider {path target result} {
     lappend t "# Divider sizing note" ""
     lappend t "This note is written by the sizing tool from the target file. Every figure in it comes from the ngspice runs that the tool makes under build/runs/size/, with the kit's corner models."
     lappend t ""
+    lappend t {*}[derived $derived {vref trip_error divider_current}]
     lappend t "## Unit counts" ""
     lappend t "The divider holds the tap at `vtap = vdd * Rbottom / (Rtop + Rbottom)`, so the falling trip is `vref * (Rtop + Rbottom) / Rbottom`. With a ratio of [format %.4f [expr {$trip / $vref - 1}]] at the default code $default and a step of [mv $trim_step] mV there, the bottom part holds [expr {$fixed + $hyst + $codes - 1 - $default}] units and the top part $top. The hysteresis segment is sized for [mv $hysteresis] mV of rising-trip offset at the default code."
     lappend t ""
@@ -212,7 +236,7 @@ proc note::ua {amps} {
 }
 
 # Sizing note of the comparator's preamplifier
-proc note::comparator {path target preamp checks {comparator {}}} {
+proc note::comparator {path target preamp checks {comparator {}} {derived {}}} {
     set sizes [dict get $preamp sizes]
     set prediction [dict get $preamp prediction]
     set flying [dict get $preamp flying]
@@ -228,6 +252,9 @@ proc note::comparator {path target preamp checks {comparator {}}} {
     lappend t "# Comparator sizing note" ""
     if {[llength $comparator]} {
         lappend t {*}[comparator_cell $target $comparator]
+    }
+    lappend t {*}[derived $derived {vref vref_tolerance clock rail_low preamp_current offset}]
+    if {[llength $comparator]} {
         lappend t "## Preamplifier" ""
     }
     lappend t "The preamplifier `brownout_preamp` is $stages cascaded differential stages and their bias. Each stage is an NMOS pair with PMOS current-source loads and an NMOS tail. The comparator auto-zeroes each stage in phase 1 by tying each input to its own side's output, so the input devices sit at a drain-source voltage equal to their gate-source voltage, and it amplifies in phase 2. The comparator couples the stages through capacitors and places the flying capacitors C1 and C2, the switches and the latch around this cell. Every figure in this note comes from the gm/ID tables in build/tables/ and the ngspice runs under build/runs/size/, except the latch offset, which is an earlier probe's figure, and the recorded table build time."

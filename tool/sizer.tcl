@@ -103,7 +103,7 @@ proc main {arguments} {
         usage
     }
     set rest [lassign $arguments command target_path]
-    set target [targets::read $target_path]
+    set target [targets::read $target_path derived]
     set block [dict get $target block]
     set build [file join $root build $block]
 
@@ -122,8 +122,9 @@ proc main {arguments} {
                 [dict create clockgen [clockgen::size] flag [flag::size]]
             note::prediction_file [file join $build prediction.tcl] $result
             note::preamp_file [file join $build preamp.tcl] $preamp
-            note::divider [file join [dict get $options out] doc $block divider.md] $target $result
-            note::comparator [file join [dict get $options out] doc $block comparator.md] $target $preamp $checks $comparator
+            note::divider [file join [dict get $options out] doc $block divider.md] $target $result $derived
+            note::comparator [file join [dict get $options out] doc $block comparator.md] $target $preamp $checks $comparator \
+                $derived
             puts "size: wrote [file join $build sizes.tcl], the divider note and the comparator note"
         }
         views {

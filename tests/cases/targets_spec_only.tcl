@@ -1,0 +1,13 @@
+# Test case: only the specification's keys
+kit             ihp-sg13g2
+block           brownout
+
+rail            1.2
+trip            1.08
+hysteresis      0.020
+
+trim_codes      32
+trim_step       0.004
+
+max_current     12.0e-6
+max_area        20000.0e-12

@@ -1,0 +1,14 @@
+# Test case: specification's keys with the trip given twice
+kit             ihp-sg13g2
+block           brownout
+
+rail            1.2
+trip            1.08
+hysteresis      0.020
+
+trim_codes      32
+trim_step       0.004
+
+max_current     12.0e-6
+max_area        20000.0e-12
+trip            1.09

@@ -34,26 +34,33 @@ Both `size` and `views` take `--out DIR` to write their committed views elsewher
 
 ### Target file
 
-The target file is a Tcl dict in SI units. Lines that begin with `#` are comments.
+The target file is a Tcl dict in SI units. Lines that begin with `#` are comments. It must give the keys that the specification lists, and it can give any of the others. A key that is left out is derived by its rule from the given keys, and a key that is given is used as it stands.
 
-| Key | Meaning |
-| --- | --- |
-| `kit` | Process kit, `ihp-sg13g2` |
-| `block` | Block to size, `brownout` |
-| `rail` | Monitored rail (V) |
-| `trip` | Falling trip at the default code and nominal reference (V) |
-| `hysteresis` | Rising trip minus falling trip (V) |
-| `vref`, `vref_tolerance` | Reference level (V) and its relative tolerance |
-| `clock` | Comparison clock (Hz) |
-| `trim_codes`, `trim_step` | Number of trim codes (a power of two) and the step at the default code (V) |
-| `trip_error` | Trip-error budget after trim (V) |
-| `rail_low` | Lowest rail at which the comparator must decide, the preamplifier's sizing point (V) |
-| `max_current`, `divider_current` | Supply current limit and the divider's share at the worst corner (A) |
-| `preamp_current` | Budget of the bias and the preamplifier at the worst corner (A) |
-| `offset` | Comparator offset target at 3 sigma, which the tool splits into its four terms (V) |
-| `max_area` | Area limit (m2) |
+| Key | Meaning | Status | Default |
+| --- | --- | --- | --- |
+| `kit` | Process kit, `ihp-sg13g2` | required | |
+| `block` | Block to size, `brownout` | required | |
+| `rail` | Monitored rail (V) | required | |
+| `trip` | Falling trip at the default code and nominal reference (V) | required | |
+| `hysteresis` | Rising trip minus falling trip (V) | required | |
+| `trim_codes` | Number of trim codes, a power of two | required | |
+| `trim_step` | Trim step at the default code (V) | required | |
+| `max_current` | Supply current limit (A) | required | |
+| `max_area` | Area limit (m2) | required | |
+| `vref` | Reference level (V) | optional | 0.6 V |
+| `vref_tolerance` | Relative tolerance of the reference | optional | 0.025 |
+| `clock` | Comparison clock (Hz) | optional | 1 MHz |
+| `offset` | Comparator offset target at 3 sigma, which the tool splits into its four terms (V) | optional | 1.5 mV |
+| `trip_error` | Trip-error budget after trim (V) | optional | `1.5 * trim_step` |
+| `rail_low` | Lowest rail at which the comparator must decide, the preamplifier's sizing point (V) | optional | `trip - trip_error` |
+| `divider_current` | Divider's share of the current at the worst corner (A) | optional | `max_current * 2.0 / 12.0` |
+| `preamp_current` | Share of the bias and the preamplifier at the worst corner (A) | optional | `max_current * 5.0 / 12.0` |
 
-A missing key, a value that is not a number or lies outside its physical range, an unknown key or a kit other than `ihp-sg13g2` stops the tool with a message that names the key, before anything is written.
+The defaults follow the design budgets. The trip-error budget of 6 mV is one and a half of the 4 mV trim steps, so the trip error defaults to one and a half steps. The lowest rail is the trip less the trip error, which is also the gate drive at which the divider sizes its switches whether or not `rail_low` is given. Of a 12 uA limit the budget gives the divider 2.0 uA and the bias and preamplifier 5.0 uA, and the current shares keep these proportions of `max_current`. The reference is the 0.6 V level that the monitor is designed for, its tolerance is that of a bandgap within 2.5 %, and the offset target is half of the specification's 3 mV. `targets/brownout.tcl` gives every key. Its `rail_low` of 1.07 V lies 4 mV below the default of 1.074 V, and its other keys equal their defaults.
+
+When the tool derives a key, the sizing notes list it with its value and rule under "Derived targets". The divider note lists `vref`, `trip_error` and `divider_current`, and the comparator note lists `vref`, `vref_tolerance`, `clock`, `rail_low`, `preamp_current` and `offset`. A target file that gives every key leaves the notes without this section.
+
+A missing required key, a value that is not a number or lies outside its physical range, an unknown key, a key given twice or a kit other than `ihp-sg13g2` stops the tool with a message that names the key, before anything is written. A derived value is held to the same ranges and relations, and its message also names the given keys that it came from.
 
 ## Divider
 
@@ -139,7 +146,7 @@ The rows `deep_drop_mc` and `low_rail_margin_mc` run 10 mismatch samples at `ss_
 
 The monitor benches run ngspice with `method=gear trtol=1` and `rshunt=1e12`, with a step ceiling of 5 ns in the `drop` and `lowrail` benches and 20 ns in the others. The flag latch holds its state through two weak inverters and is written on both nodes, so a time step that crosses the end of the latch phase leaves it in its state under the trapezoidal rule and under gear with the default `trtol` as well. The faster settings are still not used. The trapezoidal rule throws the comparator's own latch in long steps, which moved the `ramp` figure at `ss_0` from 1.1055 V to 0.854 V, and both faster settings stopped more runs. `doc/brownout/monitor.md`, "Integration method", gives the comparisons and the runs that made them, and `tests/cases/clock_study/` holds the study's phase sources and scripts.
 
-Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and no smaller step recovers, because ngspice evaluates these compiled models at the diverged iterate again when it retries the time point. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped, and with 5 ns all 30 runs of the bench and its fault finished. A `ramp` run that stops leaves the stretch row `ramp`, printed only, without that corner's figure (`doc/brownout/monitor.md`, "Stopped runs", names the runs). `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it.
+Some runs stop with "timestep too small". The node that ngspice names is only the first node of the netlist (for the extracted monitor `x1_t4`). The Newton iteration after a switching event, taken with a step of several nanoseconds, diverges to NaN, because the kit's PSP model has no voltage limiting (it returns about 1e44 A at 1e6 V), and no smaller step recovers, because ngspice evaluates these compiled models at the diverged iterate again when it retries the time point. Which runs stop changes with any change of the netlist or the settings, and a stopped run has no figure, so `signoff` fails its row. With the 20 ns ceiling the `drop` runs at `ff_0` and `sf_0` stopped, and with 5 ns all 30 runs of the bench and its fault finished. A `ramp` run that stops leaves the stretch row `ramp`, printed only, without that corner's figure (`doc/brownout/monitor.md`, "Stopped runs", names the runs). `tests/cases/x1_t4_stop.sp` is the smallest deck that shows the stop, and `tests/test_stop_case.tcl` runs it. `tests/cases/newton_study/` holds a probe that wraps the kit's PSP library and writes the Newton iterates of a stopped run, with the survey script that counts stops under a setting. The probe shows that a long step across the clock generator's delayed edges makes the iterates overshoot the rails by up to 9 V, after which the comparator's switched network diverges to NaN. The faster settings and a leaner generator each stopped more runs, so the benches keep `method=gear trtol=1` (`doc/brownout/monitor.md`, "Stopped runs").
 
 The clock generator, the flag cell and the top level are extracted with capacitance only (`parasitics = "c"`), as the comparator is. With Magic's resistance extraction the clock bench stopped with "timestep too small" on an inner node of `q2` at 4.6 us.
 
