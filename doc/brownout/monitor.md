@@ -249,7 +249,7 @@ The comparator's levels assert about 0.96 us after the fall starts, because the 
 
 ## Simulation cost
 
-Each time below is the user time of one `ngspice -b run.sp`, in a copy of the run folder that the signoff run of the CI run in "Figures" wrote, with two such runs at a time under `taskset -c 2,3` while the two-core CI run of the same commit held cores 0 and 1 and the other four were idle. Cores 0 to 7 are alike (one thread each). The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench over the ten samples at ss_0, and `flying_cap_10f` runs the offset bench over the 40 samples.
+Each time below is the user time of one `ngspice -b run.sp`, in a copy of the run folder that the signoff run of the CI run in "Figures" wrote, with two such runs at a time under `taskset -c 2,3` while the two-core CI run of the same commit held cores 0 and 1 and the other four were idle. Cores 0 to 7 are alike (one thread each). The faults count with the rows they fail: `no_low_rail_guard` runs the drop bench over the ten samples at ss_0 in the run timed here (it now runs over the ten corners, at about the same cost), and `flying_cap_10f` runs the offset bench over the 40 samples.
 
 | Bench | Runs per sign-off | Simulated per run | One run at tt_85 | One run at ss_0 | Core-seconds per sign-off |
 | --- | --- | --- | --- | --- | --- |
