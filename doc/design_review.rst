@@ -51,7 +51,7 @@ The monitor's plan was read twice before design work. The first reading gave fin
      - Minor
      - A symmetric SR latch on a rail ramped from 0 V resolves on stray asymmetry, so ``release_v`` can fall near 0.3 V.
      - The SR latch is sized asymmetrically with a weak pull toward the asserted state.
-     - The ``ramp`` bench (``xschem/bench_ramp.sch`` with ``benches/control/ramp.ctl``) at every corner, the stretch row ``ramp`` of ``signoff run signoff/brownout.toml``. The flag cell gives ``qb`` a MOS capacitor to ground and ``q`` one to the rail, the vref-gated weak pulls hold ``qb`` and ``bor_n`` toward the asserted state while the rail is low, and the low-rail detector forces the latch until the comparator works. The figures are in ``doc/brownout/monitor.md``.
+     - The ``ramp`` bench (``xschem/bench_ramp.sch`` with ``benches/control/ramp.ctl``) at every corner, the stretch row ``ramp`` of ``signoff run signoff/brownout.toml``. The flag cell gives ``qb`` a MOS capacitor to ground and ``q`` one to the rail, the vref-gated weak pulls hold ``qb`` and ``bor_n`` toward the asserted state while the rail is low, and the low-rail detector forces the latch until the comparator works on a ramp of 100 us. A faster power-up fails (a 5 us ramp can release the flag below the trip). The figures are in ``doc/brownout/monitor.md``.
    * - S1
      - Serious
      - The flag is released at 1.2 V and the rail drops to 0.7 V within one clock period. Below about 1.07 V the comparator has no headroom and its switches barely conduct, so the latch gets no useful signal and the SR latch can keep the flag released. The weak pull settles power-up only.

@@ -125,7 +125,7 @@ A p+ substrate-tap guard ring on `vss` surrounds the comparator. `make check-gua
 | `vref` | input | 0.6 V reference, loaded by switched capacitance and gates only |
 | `clk` | input | 1 MHz clock, 50 % duty, swinging from `vss` to `vdd` |
 | `trim[4:0]` | input | Trim code, pins `trim[4]` to `trim[0]`. Code 16 is the default, and a higher code raises the trip. |
-| `bor_n` | output | Flag, low while the rail is below the trip or below the low-rail detector's threshold. It drives 50 fF. |
+| `bor_n` | output | Flag, low while the rail is below the trip or below the low-rail detector's threshold. On power-up it is held through a ramp from 0 V of 100 us. A faster power-up fails, because a ramp of 5 us can release it below the trip. It drives 50 fF. |
 
 The trim input is a bus at the top level, so that the LEF matches a Verilog model. The divider keeps its own pins `trim0` to `trim4`.
 

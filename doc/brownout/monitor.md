@@ -70,7 +70,7 @@ The pull on `bor_n` loses to the output driver wherever a release can be written
 
 ## Low-rail detector
 
-The detector's node `s` sits between two PMOS of 0.15/3 um in series, gates on `vss`, and four NMOS of 0.15/4 um in series, gates on `vref`. The PMOS current falls with the rail, and the NMOS current does not, so `s` drops below half the rail once the rail falls under a threshold near `|Vtp| + Vtn` plus the overdrive that the ratio sets. An inverter turns `s` into `low`. Because the comparator also fails at a rail set by the same thresholds (its preamplifier needs a VGS and a VSG in series, and its gates need the rail to exceed `vref` by a threshold), the detector's threshold follows the comparator's failing rail over the corners.
+The detector's node `s` sits between two PMOS of 0.15/3 um in series, gates on `vss`, and four NMOS of 0.15/4 um in series, gates on `vref`. The PMOS current falls with the rail, and the NMOS current does not, so `s` drops below half the rail once the rail falls under a threshold near `|Vtp| + Vtn` plus the overdrive that the ratio sets. An inverter turns `s` into `low`. Because the comparator also fails at a rail set by the same thresholds (its preamplifier needs a VGS and a VSG in series, and its gates need the rail to exceed `vref` by a threshold), the detector's threshold follows the comparator's failing rail over the corners. This holds while the rail moves little within a clock cycle. On a fast power-up the first decision after the detector lets go is weighed against an auto-zero taken at a lower rail, so a ramp from 0 V of 5 us can release the flag below the trip.
 
 The detector's static current flows through the NMOS stack while the rail is high.
 
